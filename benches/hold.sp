@@ -1,0 +1,58 @@
+* hold: one cell in standby, both states, and the write-traffic balance of a stored one
+.include netlist/sram_cell4t.sp
+
+VDD VDD 0 {vdd}
+
+* standby: bit-line and word-line parked at VDD through the precharge and word-line pull-up resistance
+VBLONE BLSONE 0 {vdd}
+RBLONE BLSONE BLONE 2k
+RWLONE VDD WLONE 2k
+Xone BLONE WLONE VDD 0 sram_cell4t
+RBLZERO VDD BLZERO 2k
+RWLZERO VDD WLZERO 2k
+Xzero BLZERO WLZERO VDD 0 sram_cell4t
+
+* probes that force ST for V_M and the traffic balance
+* They hang off 1e18 ohm while the cell holds, which leaks under 1e-18 A.
+VFONE FONE 0 0
+RFONE FONE xone.st 1e18
+VFZERO FZERO 0 0
+RFZERO FZERO xzero.st 1e18
+
+.csparam supply={vdd}
+
+.nodeset v(xone.st)={vdd} v(xone.stb)=0 v(xzero.st)=0 v(xzero.stb)={vdd}
+.ic v(xone.st)={vdd} v(xone.stb)=0 v(xzero.st)=0 v(xzero.stb)={vdd}
+
+.control
+* DC levels
+op
+echo "supply = $&supply"
+echo "st_one_dc = $&v(xone.st)"
+echo "stb_one_dc = $&v(xone.stb)"
+echo "st_zero_dc = $&v(xzero.st)"
+echo "stb_zero_dc = $&v(xzero.stb)"
+
+* settled transient from the written levels
+tran 10u 50m 0 1m uic
+meas tran st_one_tran FIND v(xone.st) AT=50m
+meas tran stb_one_tran FIND v(xone.stb) AT=50m
+meas tran st_zero_tran FIND v(xzero.st) AT=50m
+meas tran stb_zero_tran FIND v(xzero.stb) AT=50m
+
+* trip point of each cell's own inverter
+alter RFONE resistance=1
+alter RFZERO resistance=1
+dc VFONE 0 $&supply 2m
+meas dc vm_one WHEN v(xone.stb)=v(xone.st) CROSS=1
+dc VFZERO 0 $&supply 2m
+meas dc vm_zero WHEN v(xzero.stb)=v(xzero.st) CROSS=1
+
+* write traffic: current into ST of the one, bit-line high and low
+dc VFONE 0 $&supply 5m
+wrdata traffic_high i(VFONE)
+alter VBLONE dc=0
+dc VFONE 0 $&supply 5m
+wrdata traffic_low i(VFONE)
+.endc
+.end

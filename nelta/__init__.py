@@ -1,0 +1,1 @@
+"""Measurement code and model of the nelta-cache SRAM macro."""
