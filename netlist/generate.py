@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the regular netlists: sram_row, sram_array and sram_core."""
+"""Types out the regular netlists: sram_row, sram_array, sram_core and sram_macro."""
 from pathlib import Path
 
 WORDS = 16
@@ -47,8 +47,26 @@ def core():
     return "\n".join(lines)
 
 
+def macro():
+    controls = ("PCH_B", "WLE", "RDE", "WRE", "SAE")
+    lines = [HEADER, "* sram_macro: the whole analog macro, each control input buffered on its own supply\n",
+             f".subckt sram_macro {bus('A', 4)} {bus('DIN', BITS)} {bus('DOUT', BITS)} {' '.join(controls)} VRD VREF VDD VSS",
+             "* control buffers"]
+    lines += [f"Xbuffer_{name.lower()} {name} {name}_INT VDD VSS sram_ctlbuf" for name in controls]
+    lines += ["", "* row decoder and word-line drivers",
+              f"Xdecoder {bus('A', 4)} {bus('ROW_B', WORDS)} VDD VSS sram_decoder"]
+    lines += [f"Xwldrv{word} ROW_B{word} WLE_INT RDE_INT WRE_INT VRD WL{word} VDD VSS sram_wldrv" for word in range(WORDS)]
+    lines += ["", "* array with precharge row",
+              f"Xcore {bus('WL', WORDS)} {bus('BL', BITS)} PCH_B_INT VDD VSS sram_core", "", "* write drivers"]
+    lines += [f"Xwdrv{bit} DIN{bit} WRE_INT BL{bit} VDD VSS sram_wdrv" for bit in range(BITS)]
+    lines += ["", "* sense amplifiers"]
+    lines += [f"Xsa{bit} BL{bit} VREF PCH_B_INT SAE_INT DOUT{bit} VDD VSS sram_sa" for bit in range(BITS)]
+    lines += [".ends sram_macro", ""]
+    return "\n".join(lines)
+
+
 def main():
-    for name, text in (("sram_row", row()), ("sram_array", array()), ("sram_core", core())):
+    for name, text in (("sram_row", row()), ("sram_array", array()), ("sram_core", core()), ("sram_macro", macro())):
         (HERE / f"{name}.sp").write_text(text)
 
 
