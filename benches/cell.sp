@@ -41,6 +41,8 @@ meas tran disturb_peak MAX v(xread.st) from=1n to=6n
 meas tran read_level AVG v(blr) from=4n to=5n
 let read_ua = (supply - read_level) / 2e3 * 1e6
 echo "read_ua = $&read_ua"
+let written_zero_mv = 1e3 * written_zero
+echo "written_zero_mv = $&written_zero_mv"
 set zero_level = $&zero_level
 set disturb_peak = $&disturb_peak
 

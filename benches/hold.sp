@@ -21,17 +21,10 @@ RFZERO FZERO xzero.st 1e18
 
 .csparam supply={vdd}
 
-.nodeset v(xone.st)={vdd} v(xone.stb)=0 v(xzero.st)=0 v(xzero.stb)={vdd}
 .ic v(xone.st)={vdd} v(xone.stb)=0 v(xzero.st)=0 v(xzero.stb)={vdd}
 
 .control
-* DC levels
-op
 echo "supply = $&supply"
-echo "st_one_dc = $&v(xone.st)"
-echo "stb_one_dc = $&v(xone.stb)"
-echo "st_zero_dc = $&v(xzero.st)"
-echo "stb_zero_dc = $&v(xzero.stb)"
 
 * settled transient from the written levels
 tran 10u 50m 0 1m uic
@@ -40,19 +33,21 @@ meas tran stb_one_tran FIND v(xone.stb) AT=50m
 meas tran st_zero_tran FIND v(xzero.st) AT=50m
 meas tran stb_zero_tran FIND v(xzero.stb) AT=50m
 
-* trip point of each cell's own inverter
+* DC balance of each storage node, forced through its probe
+* An operating point under .nodeset found the flipped state of a healthy one at tt, 1.32 V, -40 C,
+* so the DC levels come from the net current into ST instead.
 alter RFONE resistance=1
 alter RFZERO resistance=1
 dc VFONE 0 $&supply 2m
 meas dc vm_one WHEN v(xone.stb)=v(xone.st) CROSS=1
+wrdata one_standby i(VFONE) v(xone.stb)
 dc VFZERO 0 $&supply 2m
 meas dc vm_zero WHEN v(xzero.stb)=v(xzero.st) CROSS=1
+wrdata zero_standby i(VFZERO) v(xzero.stb)
 
-* write traffic: current into ST of the one, bit-line high and low
-dc VFONE 0 $&supply 5m
-wrdata traffic_high i(VFONE)
+* write traffic: the one with its bit-line low
 alter VBLONE dc=0
-dc VFONE 0 $&supply 5m
-wrdata traffic_low i(VFONE)
+dc VFONE 0 $&supply 2m
+wrdata one_bitline_low i(VFONE) v(xone.stb)
 .endc
 .end

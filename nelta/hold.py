@@ -30,11 +30,12 @@ def margin(state, st, stb, trip, supply):
     return distance
 
 
-def stable_level(voltage, current):
-    """Highest node voltage where the net current into the node falls through zero.
+def stable_points(voltage, current):
+    """Node voltages where the net current into the node falls through zero, lowest first.
 
     `current` is the current that the devices drive into the node at each forced `voltage`.
-    A stable point has current flowing in below it and out above it.
+    A stable point has current flowing in below it and out above it. The ends of the sweep
+    count when the current pushes the node out of the swept range.
     """
     voltage = np.asarray(voltage, float)
     current = np.asarray(current, float)
@@ -44,12 +45,18 @@ def stable_level(voltage, current):
         raise ValueError("the sweep holds a value that is not a number")
     if np.any(np.diff(voltage) <= 0):
         raise ValueError("the sweep's voltage must rise")
-    falls = np.nonzero((current[:-1] > 0) & (current[1:] <= 0))[0]
-    if len(falls) == 0:
-        return float(voltage[0])
-    index = falls[-1]
-    step = current[index] / (current[index] - current[index + 1])
-    return float(voltage[index] + step * (voltage[index + 1] - voltage[index]))
+    points = [float(voltage[0])] if current[0] <= 0 else []
+    for index in np.nonzero((current[:-1] > 0) & (current[1:] <= 0))[0]:
+        step = current[index] / (current[index] - current[index + 1])
+        points.append(float(voltage[index] + step * (voltage[index + 1] - voltage[index])))
+    if current[-1] > 0:
+        points.append(float(voltage[-1]))
+    return points
+
+
+def stable_level(voltage, current):
+    """Highest stable point of the node: where a one settles."""
+    return stable_points(voltage, current)[-1]
 
 
 def traffic_level(voltage, current_high, current_low, high_share=TRAFFIC_HIGH_SHARE):
@@ -59,26 +66,36 @@ def traffic_level(voltage, current_high, current_low, high_share=TRAFFIC_HIGH_SH
 
 
 def read_sweep(path):
+    """Forced voltage, current into the node and STB of a wrdata sweep file."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 2 or len(data) < 3:
-        raise ValueError(f"{path} holds no sweep")
-    return data[:, 0], data[:, 1]
+    if data.shape[1] < 4 or len(data) < 3:
+        raise ValueError(f"{path} holds no sweep of current and STB")
+    return data[:, 0], data[:, 1], data[:, 3]
+
+
+def dc_level(path, state):
+    """ST and STB where the node settles in a standby sweep: the highest stable point for a one, the lowest for a zero."""
+    voltage, current, stb = read_sweep(path)
+    points = stable_points(voltage, current)
+    st = points[-1] if state == 1 else points[0]
+    return st, float(np.interp(st, voltage, stb))
 
 
 def figures(folder):
-    """The hold figures of one run, from its log and its two traffic sweeps."""
+    """The hold figures of one run, from its log and its sweeps."""
     folder = Path(folder)
     printed = runlog.read(folder / "run.log")
     supply, trip_one, trip_zero = runlog.need(printed, "supply", "vm_one", "vm_zero")
-    levels = {state: [runlog.need(printed, f"st_{name}_{kind}", f"stb_{name}_{kind}") for kind in ("dc", "tran")]
+    levels = {state: [dc_level(folder / f"{name}_standby", state),
+                      runlog.need(printed, f"st_{name}_tran", f"stb_{name}_tran")]
               for state, name in ((1, "one"), (0, "zero"))}
     one = min(margin(1, st, stb, trip_one, supply) for st, stb in levels[1])
     zero = min(margin(0, st, stb, trip_zero, supply) for st, stb in levels[0])
 
-    voltage_high, current_high = read_sweep(folder / "traffic_high")
-    voltage_low, current_low = read_sweep(folder / "traffic_low")
+    voltage_high, current_high, _ = read_sweep(folder / "one_standby")
+    voltage_low, current_low, _ = read_sweep(folder / "one_bitline_low")
     if len(voltage_high) != len(voltage_low) or not np.allclose(voltage_high, voltage_low):
-        raise ValueError("the two traffic sweeps do not share their voltages")
+        raise ValueError("the standby and bit-line-low sweeps do not share their voltages")
     traffic = traffic_level(voltage_high, current_high, current_low) - trip_one
 
     (st_dc, _), (st_tran, _) = levels[1]
@@ -86,7 +103,8 @@ def figures(folder):
         "margin_mv": 1e3 * min(one, zero),
         "margin_one_mv": 1e3 * one,
         "margin_zero_mv": 1e3 * zero,
-        "one_dc_tran_mv": 1e3 * (st_tran - st_dc),
+        "one_dc_mv": 1e3 * st_dc,
+        "one_tran_mv": 1e3 * st_tran,
         "traffic_margin_mv": 1e3 * traffic,
     }
 

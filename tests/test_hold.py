@@ -69,17 +69,25 @@ def test_stable_level_rejects_garbled_sweeps():
         hold.stable_level([0.1, 0.2, 0.3], [1.0, float("nan"), -1.0])
 
 
-def _sweeps(folder, high, low):
-    voltage = np.linspace(0.0, 1.08, 217)
-    np.savetxt(folder / "traffic_high", np.column_stack([voltage, high(voltage)]))
-    np.savetxt(folder / "traffic_low", np.column_stack([voltage, low(voltage)]))
+def _sweep(path, current, stb):
+    voltage = np.linspace(0.0, 1.08, 541)
+    np.savetxt(path, np.column_stack([voltage, current(voltage), voltage, stb(voltage)]))
+
+
+def _run(folder, log_text=None, one=lambda v: 4e-14 * (0.9 - v), low=lambda v: 4e-14 * (0.6 - v),
+         zero=lambda v: 1e-12 - 1e-6 * v):
+    (folder / "run.log").write_text(log_text or open(f"{CASES}/hold_run.log").read())
+    _sweep(folder / "one_standby", one, lambda v: np.where(v > 0.51, 0.0, 1.08))
+    _sweep(folder / "one_bitline_low", low, lambda v: np.where(v > 0.51, 0.0, 1.08))
+    _sweep(folder / "zero_standby", zero, lambda v: np.where(v > 0.51, 0.0, 1.08))
 
 
 def test_figures_from_a_run(tmp_path):
-    shutil.copy(f"{CASES}/hold_run.log", tmp_path / "run.log")
-    _sweeps(tmp_path, lambda v: 4e-14 * (0.9 - v), lambda v: 4e-14 * (0.6 - v))
+    _run(tmp_path)
     found = hold.figures(tmp_path)
-    assert found["margin_one_mv"] == pytest.approx(1e3 * (0.709791 - 0.5138668), abs=0.01)
+    # DC one at 0.9 V, transient one at 0.7098 V: the lower counts
+    assert found["margin_one_mv"] == pytest.approx(1e3 * (0.7098242 - 0.5138668), abs=0.01)
+    assert found["one_dc_mv"] == pytest.approx(900, abs=0.01)
     assert found["margin_zero_mv"] == pytest.approx(513.87, abs=0.01)
     assert found["margin_mv"] == pytest.approx(found["margin_one_mv"])
     # 0.25 (0.9 - v) + 0.75 (0.6 - v) = 0 at v = 0.675
@@ -87,24 +95,29 @@ def test_figures_from_a_run(tmp_path):
 
 
 def test_figures_take_the_worse_of_dc_and_transient(tmp_path):
-    text = open(f"{CASES}/hold_run.log").read().replace("7.098242e-01", "6.000000e-01")
-    (tmp_path / "run.log").write_text(text)
-    _sweeps(tmp_path, lambda v: 0.9 - v, lambda v: 0.6 - v)
+    _run(tmp_path, one=lambda v: 4e-14 * (0.6 - v))
     assert hold.figures(tmp_path)["margin_one_mv"] == pytest.approx(1e3 * (0.6 - 0.5138668), abs=0.01)
-    text = open(f"{CASES}/hold_run.log").read().replace("0.709791", "0.600000")
-    (tmp_path / "run.log").write_text(text)
-    assert hold.figures(tmp_path)["margin_one_mv"] == pytest.approx(1e3 * (0.6 - 0.5138668), abs=0.01)
+    text = open(f"{CASES}/hold_run.log").read().replace("7.098242e-01", "6.500000e-01")
+    _run(tmp_path, text, one=lambda v: 4e-14 * (0.8 - v))
+    assert hold.figures(tmp_path)["margin_one_mv"] == pytest.approx(1e3 * (0.65 - 0.5138668), abs=0.01)
+
+
+def test_a_one_that_settles_low_is_a_negative_margin(tmp_path):
+    # The balance only holds ST at 0.3 V, under V_M, with STB back at VDD: the one is lost.
+    _run(tmp_path, one=lambda v: 4e-14 * (0.3 - v))
+    assert hold.figures(tmp_path)["margin_one_mv"] < 0
 
 
 def test_figures_fail_on_a_missing_or_garbled_run(tmp_path):
-    _sweeps(tmp_path, lambda v: 0.9 - v, lambda v: 0.6 - v)
+    _run(tmp_path)
+    (tmp_path / "one_bitline_low").unlink()
     with pytest.raises(OSError):
         hold.figures(tmp_path)
     text = open(f"{CASES}/hold_run.log").read()
-    (tmp_path / "run.log").write_text(text.replace("vm_one              =  5.138668e-01", "vm_one = failed"))
+    _run(tmp_path, text.replace("vm_one              =  5.138668e-01", "vm_one = failed"))
     with pytest.raises(runlog.MissingFigure):
         hold.figures(tmp_path)
-    (tmp_path / "run.log").write_text(text)
-    (tmp_path / "traffic_low").write_text("garbage\n")
+    _run(tmp_path)
+    (tmp_path / "zero_standby").write_text("garbage\n")
     with pytest.raises(ValueError):
         hold.figures(tmp_path)
