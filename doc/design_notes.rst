@@ -1,0 +1,56 @@
+Design notes
+============
+
+These notes keep the sizing runs of the cell and every design failure met so far, with its cause and fix. Figures are from the schematic (``signoff sim signoff/sram.toml BENCH --corner C``) unless a line says otherwise.
+
+Cell sizing
+-----------
+
+The cell was sized before the periphery, in the order that the architecture gives: MN first, then MP, MA, V_M and MD last. The sizing sweeps were run with nominal devices on single cells, then the chosen sizes were rerun through the ``cell``, ``hold`` and ``leak`` benches.
+
+What the sweeps showed was not what the plan expected, and it changed the order of the levers:
+
+* Cold, MA's subthreshold current is tiny (about 0.01 pA for 0.3 um at ss, -40 C) and a stored one is held mostly by gate currents. MN's gate current pulls ST down, and so does the gate-drain overlap current of MP, whose drain (STB) sits at VSS under a one. A wide or large MP therefore lowers a cold one. With MP at 1.6/0.4 um, MP's gate current was ten times MN's.
+* A zero written through MA stalls where MA runs out of overdrive. At fs, 1.08 V, -40 C a bare MA reaches only 0.47 V in the 6 ns pulse, and ST near V_M is slowed further by the inverter's Miller capacitance. With V_M at 0.49 V the cell stayed at a weak one (ST 0.53 V, STB 0.17 V) after the pulse.
+* A wider MA at minimum length broke the leakage row (87 % of the 6T cell at W 0.5 um). A longer MA did not: at L 0.2 um the hot off-current at 1.32 V drain bias falls by about half, while the end of a write, at 0.5 V drain bias, slows much less.
+
+Sizes chosen, with the figures of the ``cell`` bench (nominal devices, schematic):
+
+=====  ======================  =========================================================
+Dev.   Size (W/L, um)           Reason
+=====  ======================  =========================================================
+MA     1.2 / 0.2 (lv PMOS)      written zero under mismatch at fs, 1.08 V, -40 C; leakage
+MD     0.6 / 0.45 (hv NMOS)     read disturb at sf, 1.08 V, 125 C
+MP     0.8 / 0.25 (lv PMOS)     V_M above the written-zero level; narrow for a cold one
+MN     0.15 / 0.13 (lv NMOS)    minimum gate area
+=====  ======================  =========================================================
+
+================  ======  =========  ==========  ===========  ==================
+Corner            V_M     MA alone   read (uA)   disturb      hold margin (mV)
+                  (V)     (V)                    margin (mV)
+================  ======  =========  ==========  ===========  ==================
+fs 1.08 V -40 C   0.531   0.451      3.62        499          194
+fs 1.32 V -40 C   0.643   0.479      3.84        619          202
+ss 1.08 V -40 C   0.580   0.473      2.50        546          162
+ss 1.32 V -40 C   0.694   0.502      2.67        672          179
+sf 1.08 V 125 C   0.590   0.268      11.2        278          490
+tt 1.20 V 27 C    see the README's table of results
+================  ======  =========  ==========  ===========  ==================
+
+"MA alone" is the level that ST reaches through MA by the end of the write pulse with STB held at VSS. The read current is taken with the word-line at VRD and the bit-line at VDD, and the disturb margin is V_M less the peak ST of a zero during a 4 ns read. The hold margin is from the ``hold`` bench. Leakage at ff, 1.32 V, 125 C is 68.5 % of the 6T reference (``leak`` bench).
+
+The conflict between cold retention and hot leakage did close by sizing at nominal devices: the smallest hold margin is 162 mV (ss, 1.08 V, -40 C) against 120 mV, and leakage is 68.5 % against 75 %. The stretch goal of 55 % is missed, because the wider MA that the written zero needs under mismatch costs leakage.
+
+A written one overshoots VDD by up to 0.25 V (1.57 V at ss, 1.32 V) when the word-line returns to VDD, through MA's gate-drain capacitance. It decays by leakage and stays under the kit's 1.6 V limit for lv gates.
+
+Failures met
+------------
+
+Written zero failed at fs, 1.08 V, -40 C
+    Cause: V_M (0.49 V) sat below the level that MA leaves ST at the end of the pulse (0.51 V), so the inverter never switched and MD never turned on. Fix: MA made longer and wider (0.8/0.2 um, then 1.2/0.2 um) and MP stronger, which gives 80 mV between V_M and that level.
+
+Written zero failed in mismatch samples with a positive margin
+    Cause: with MA at 0.8/0.2 um and MP at 0.5/0.3 um the margin's mean minus three sigma was 6 mV above zero, yet about one sample in ten stayed at the one, because regeneration through MD needs ST some 30 mV below V_M before the pulse ends. Fix: MA 1.2 um and MP 0.8/0.25 um (32 mV at mean minus three sigma, all 50 samples written). The project row ``written_zero_mismatch`` now holds the written level itself in every sample, beside the margin row.
+
+Hold bench's operating point found the flipped state
+    Cause: at tt, 1.32 V, -40 C the operating point under ``.nodeset`` converged to ST at VSS for a healthy one, and the margin read -1863 mV. Fix: the DC level now comes from the net current into ST, swept through a probe, and the highest stable point is taken for a one and the lowest for a zero. The 50 ms transient still checks it.
