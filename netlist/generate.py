@@ -68,9 +68,22 @@ def macro():
     return "\n".join(lines)
 
 
+def start_state():
+    """Initial conditions of a macro instance Xmacro: every word at zero, every DOUT low."""
+    lines = [HEADER, "* start state of the macro in the benches: zero background, outputs low"]
+    for word in range(WORDS):
+        cells = " ".join(f"v(xmacro.xcore.xarray.xrow{word}.xcell{bit}.st)=0 v(xmacro.xcore.xarray.xrow{word}.xcell{bit}.stb)={{vdd}}"
+                         for bit in range(BITS))
+        lines.append(f".ic {cells}")
+    latches = " ".join(f"v(xmacro.xsa{bit}.hold)=0 v(xmacro.xsa{bit}.hold_b)={{vdd}}" for bit in range(BITS))
+    lines += [f".ic {latches}", ""]
+    return "\n".join(lines)
+
+
 def main():
     for name, text in (("sram_row", row()), ("sram_array", array()), ("sram_core", core()), ("sram_macro", macro())):
         (HERE / f"{name}.sp").write_text(text)
+    (HERE.parent / "benches" / "macro_start.sp").write_text(start_state())
 
 
 if __name__ == "__main__":
