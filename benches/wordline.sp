@@ -1,0 +1,171 @@
+Word-line path bench: decoder and 16 word-line drivers, write row 15 then read row 0
+.include netlist/sram_ctlbuf.sp
+.include netlist/sram_decoder.sp
+.include netlist/sram_wldrv.sp
+.option method=gear reltol=1e-4
+
+* Read level below VDD, a placeholder until its law is fixed
+* A drop of 0.75 V keeps the access device 0.2 V above threshold at ss, 1.08 V, -40 C.
+.param vrd_drop=0.75
+
+* Word-line load, 16 cell access gates and 10 fF of wire in two sections
+.subckt wl_load NEAR FAR VDD VSS
+XAN VDD NEAR VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+XCN NEAR VSS cparasitic c=5f
+RW NEAR FAR 35   $ about 40 um of Metal1
+XAF VDD FAR VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=8
+XCF FAR VSS cparasitic c=5f
+.ends wl_load
+
+* supplies
+* The decoder, the drivers and the control buffers have their own sources so that their energy is read apart.
+Vdd vdd 0 {vdd}
+Vdec vdec 0 {vdd}
+Vctl vctl 0 {vdd}
+Vstim vstim 0 {vdd}
+Vrd vrd_src 0 {vdd-vrd_drop}
+Rrd vrd_src vrd 1.5k
+XCVRD vrd 0 cparasitic c=10f
+
+* stimulus through kit buffers, edges 2 ns apart
+Va3 a3_src 0 pwl(0 {vdd} 16n {vdd} 16.08n 0)
+Va2 a2_src 0 pwl(0 {vdd} 16n {vdd} 16.08n 0)
+Va1 a1_src 0 pwl(0 {vdd} 16n {vdd} 16.08n 0)
+Va0 a0_src 0 pwl(0 {vdd} 16n {vdd} 16.08n 0)
+Vwre wre_src 0 pwl(0 0 2n 0 2.08n {vdd} 12n {vdd} 12.08n 0)
+Vwle wle_src 0 pwl(0 0 4n 0 4.08n {vdd} 10n {vdd} 10.08n 0 20n 0 20.08n {vdd} 24n {vdd} 24.08n 0)
+Vrde rde_src 0 pwl(0 0 18n 0 18.08n {vdd} 26n {vdd} 26.08n 0)
+XSA3 a3 a3_src vstim 0 sg13g2_buf_2
+XSA2 a2 a2_src vstim 0 sg13g2_buf_2
+XSA1 a1 a1_src vstim 0 sg13g2_buf_2
+XSA0 a0 a0_src vstim 0 sg13g2_buf_2
+XSWRE wre_in wre_src vstim 0 sg13g2_buf_2
+XSWLE wle_in wle_src vstim 0 sg13g2_buf_2
+XSRDE rde_in rde_src vstim 0 sg13g2_buf_2
+
+* control buffers and their lines
+XBWLE wle_in wle vctl 0 sram_ctlbuf
+XBRDE rde_in rde vctl 0 sram_ctlbuf
+XBWRE wre_in wre vctl 0 sram_ctlbuf
+XCWLE wle 0 cparasitic c=50f
+XCRDE rde 0 cparasitic c=50f
+XCWRE wre 0 cparasitic c=80f
+
+* decoder
+XDEC a3 a2 a1 a0 rb15 rb14 rb13 rb12 rb11 rb10 rb9 rb8 rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0
++ vdec 0 sram_decoder
+
+* word-line drivers and their loads
+XD0 rb0 wle rde wre vrd wl0 vdd 0 sram_wldrv
+XD1 rb1 wle rde wre vrd wl1 vdd 0 sram_wldrv
+XD2 rb2 wle rde wre vrd wl2 vdd 0 sram_wldrv
+XD3 rb3 wle rde wre vrd wl3 vdd 0 sram_wldrv
+XD4 rb4 wle rde wre vrd wl4 vdd 0 sram_wldrv
+XD5 rb5 wle rde wre vrd wl5 vdd 0 sram_wldrv
+XD6 rb6 wle rde wre vrd wl6 vdd 0 sram_wldrv
+XD7 rb7 wle rde wre vrd wl7 vdd 0 sram_wldrv
+XD8 rb8 wle rde wre vrd wl8 vdd 0 sram_wldrv
+XD9 rb9 wle rde wre vrd wl9 vdd 0 sram_wldrv
+XD10 rb10 wle rde wre vrd wl10 vdd 0 sram_wldrv
+XD11 rb11 wle rde wre vrd wl11 vdd 0 sram_wldrv
+XD12 rb12 wle rde wre vrd wl12 vdd 0 sram_wldrv
+XD13 rb13 wle rde wre vrd wl13 vdd 0 sram_wldrv
+XD14 rb14 wle rde wre vrd wl14 vdd 0 sram_wldrv
+XD15 rb15 wle rde wre vrd wl15 vdd 0 sram_wldrv
+XL0 wl0 wl0f vdd 0 wl_load
+XL1 wl1 wl1f vdd 0 wl_load
+XL2 wl2 wl2f vdd 0 wl_load
+XL3 wl3 wl3f vdd 0 wl_load
+XL4 wl4 wl4f vdd 0 wl_load
+XL5 wl5 wl5f vdd 0 wl_load
+XL6 wl6 wl6f vdd 0 wl_load
+XL7 wl7 wl7f vdd 0 wl_load
+XL8 wl8 wl8f vdd 0 wl_load
+XL9 wl9 wl9f vdd 0 wl_load
+XL10 wl10 wl10f vdd 0 wl_load
+XL11 wl11 wl11f vdd 0 wl_load
+XL12 wl12 wl12f vdd 0 wl_load
+XL13 wl13 wl13f vdd 0 wl_load
+XL14 wl14 wl14f vdd 0 wl_load
+XL15 wl15 wl15f vdd 0 wl_load
+
+.control
+save v(vdd) v(vrd_src) v(vrd) v(a0) v(rb0) v(wle_in) v(wle) v(wl0f) v(wl15f) i(vdd) i(vdec) i(vctl)
++ v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
++ v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
+tran 5p 32n
+let vd = v(vdd)[0]
+let vr = v(vrd_src)[0]
+let half = vd/2
+let low = 0.1*vd
+let vrd_near = vr + 0.01
+let vdd_near = vd - 0.01
+
+* Word-line times run from WLE at the driver inputs, so the control buffer is left out of them.
+* write to row 15, far end
+meas tran tw trig v(wle) val=$&half rise=1 targ v(wl15f) val=$&low fall=1
+meas tran tow trig v(wle) val=$&half fall=1 targ v(wl15f) val=$&vdd_near rise=1
+
+* read of row 0, far end
+meas tran tr trig v(wle) val=$&half rise=2 targ v(wl0f) val=$&vrd_near fall=1
+meas tran tor trig v(wle) val=$&half fall=2 targ v(wl0f) val=$&vdd_near rise=1
+meas tran wlr find v(wl0f) at=23.9n
+
+* address to row select
+meas tran tdec trig v(a0) val=$&half fall=1 targ v(rb0) val=$&half fall=1
+
+* line buffer delay and edge
+meas tran tbuf trig v(wle_in) val=$&half rise=1 targ v(wle) val=$&half rise=1
+let hi90 = 0.9*vd
+meas tran twle_rise trig v(wle) val=$&low rise=1 targ v(wle) val=$&hi90 rise=1
+meas tran twle_fall trig v(wle) val=$&hi90 fall=1 targ v(wle) val=$&low fall=1
+
+* unselected rows, row 0 during the write and row 15 during the read
+* The sum over every row makes a missing word-line fail the figure instead of leaving it out.
+meas tran m0 min v(wl0) from=1n to=16n
+meas tran m15 min v(wl15) from=16n to=32n
+let dip = vd - (m0 + m15 - abs(m0 - m15))/2
+foreach r 1 2 3 4 5 6 7 8 9 10 11 12 13 14
+  let mr = vecmin(v(wl$r))
+  if (vd - mr) > dip
+    let dip = vd - mr
+  end
+end
+let rows = v(wl1)[0] + v(wl2)[0] + v(wl3)[0] + v(wl4)[0] + v(wl5)[0] + v(wl6)[0] + v(wl7)[0]
++ + v(wl8)[0] + v(wl9)[0] + v(wl10)[0] + v(wl11)[0] + v(wl12)[0] + v(wl13)[0] + v(wl14)[0]
+
+* read access energy, edge 0 to the next edge 0
+meas tran qr integ i(vdd) from=16n to=32n
+meas tran qd integ i(vdec) from=16n to=32n
+meas tran qc integ i(vctl) from=16n to=32n
+
+let t_wl_write_ns = tw*1e9
+let t_wl_read_ns = tr*1e9
+let t_wl_off_write_ns = tow*1e9
+let t_wl_off_read_ns = tor*1e9
+let t_wl_off_ns = (tow + tor + abs(tow - tor))/2*1e9
+let read_level_error_mv = (wlr - vr)*1e3
+let unselected_dip_mv = dip*1e3 + 0*rows
+let e_decoder_read_pj = -qd*vd*1e12
+let e_wl_read_pj = -(qr+qd)*vd*1e12
+let e_ctl_read_pj = -qc*vd*1e12
+let t_decode_ns = tdec*1e9
+let t_ctlbuf_ns = tbuf*1e9
+let t_wle_rise_ps = twle_rise*1e12
+let t_wle_fall_ps = twle_fall*1e12
+echo "t_wl_write_ns = $&t_wl_write_ns"
+echo "t_wl_read_ns = $&t_wl_read_ns"
+echo "t_wl_off_ns = $&t_wl_off_ns"
+echo "t_wl_off_write_ns = $&t_wl_off_write_ns"
+echo "t_wl_off_read_ns = $&t_wl_off_read_ns"
+echo "read_level_error_mv = $&read_level_error_mv"
+echo "unselected_dip_mv = $&unselected_dip_mv"
+echo "e_wl_read_pj = $&e_wl_read_pj"
+echo "e_decoder_read_pj = $&e_decoder_read_pj"
+echo "e_ctl_read_pj = $&e_ctl_read_pj"
+echo "t_decode_ns = $&t_decode_ns"
+echo "t_ctlbuf_ns = $&t_ctlbuf_ns"
+echo "t_wle_rise_ps = $&t_wle_rise_ps"
+echo "t_wle_fall_ps = $&t_wle_fall_ps"
+.endc
+.end
