@@ -4,17 +4,17 @@ Word-line path bench: decoder and 16 word-line drivers, write row 15 then read r
 .include netlist/sram_wldrv.sp
 .option method=gear reltol=1e-4
 
-* Read level below VDD, a placeholder until its law is fixed
-* A drop of 0.75 V keeps the access device 0.2 V above threshold at ss, 1.08 V, -40 C.
-.param vrd_drop=0.75
+* read level
+.include benches/levels.sp
 
-* Word-line load, 16 cell access gates and 10 fF of wire in two sections
+* word-line load: a row of real cells, bit-lines parked at VDD, its wire in two sections
+.include netlist/sram_cell4t.sp
+.include netlist/sram_row.sp
 .subckt wl_load NEAR FAR VDD VSS
-XAN VDD NEAR VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-XCN NEAR VSS cparasitic c=5f
+XCN NEAR VSS cparasitic c=3.25f
 RW NEAR FAR 35   $ about 40 um of Metal1
-XAF VDD FAR VDD VDD sg13_lv_pmos w=0.3u l=0.13u m=8
-XCF FAR VSS cparasitic c=5f
+XCF FAR VSS cparasitic c=3.25f
+Xrow FAR VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS sram_row
 .ends wl_load
 
 * supplies
@@ -23,7 +23,7 @@ Vdd vdd 0 {vdd}
 Vdec vdec 0 {vdd}
 Vctl vctl 0 {vdd}
 Vstim vstim 0 {vdd}
-Vrd vrd_src 0 {vdd-vrd_drop}
+Vrd vrd_src 0 {vrd}
 Rrd vrd_src vrd 1.5k
 XCVRD vrd 0 cparasitic c=10f
 

@@ -43,6 +43,18 @@ The conflict between cold retention and hot leakage did close by sizing at nomin
 
 A written one overshoots VDD by up to 0.25 V (1.57 V at ss, 1.32 V) when the word-line returns to VDD, through MA's gate-drain capacitance. It decays by leakage and stays under the kit's 1.6 V limit for lv gates.
 
+Read level and reference
+------------------------
+
+VRD and VREF each follow one law in VDD, set in ``benches/levels.sp`` for every bench: VRD = VDD - 0.55 V and VREF = VDD - 0.1 V. Both come from the bench through a real source impedance (1.5 kOhm for VRD, 2 kOhm for VREF).
+
+The read current is steep in VRD, because MA sits near threshold at the read level. With the cell above, 50 mV more word-line drop takes the read current at ss, 1.08 V, -40 C from 0.6 uA to 1.8 uA, and a drop of 0.6 V flips a zero at sf, 125 C once MD is narrower than 0.6 um. VDD - 0.55 V gives 2.5 uA at ss, -40 C and keeps a read zero 278 mV under V_M at sf, 1.08 V, 125 C (``cell`` bench, bit-line held at VDD, the worst case). The word-line driver's transmission gate is slowest with the drop in this range at ss, -40 C, where both of its devices sit near threshold (2.75 ns at a 0.5 V drop in the ``wordline`` bench, 0.87 ns at tt). VREF at VDD - 0.1 V put the two sense margins within 4 mV of each other at tt (``read`` bench).
+
+Sense amplifier
+---------------
+
+Each amplifier samples VREF onto its own 24.6 fF MIM capacitor during precharge. The StrongARM input pair (10/0.15 um, 1.5 um2 of gate) kicks both inputs down by 300 to 400 mV at the decision, far more than the tens of mV that the plan assumed. Because the two inputs see nearly the same capacitance, the residue is under 3 mV in the ``sa`` bench. Two hazards follow, and neither has its own bench yet: a cell holding a one still has its word-line at VRD for a few hundred ps after SAE rises and shares charge with a bit-line that the kick pulled down, and any difference between the column's capacitance and the reference capacitor leaves about 4 mV of residue per percent. The offset sigma was 6.75 mV at tt and 5.4 mV at ss from 20 fixed seeds, run outside CI with the kit's mismatch sections.
+
 Failures met
 ------------
 
