@@ -20,7 +20,7 @@ Sizes chosen, with the figures of the ``cell`` bench (nominal devices, schematic
 Dev.   Size (W/L, um)           Reason
 =====  ======================  =========================================================
 MA     1.2 / 0.2 (lv PMOS)      written zero under mismatch at fs, 1.08 V, -40 C; leakage
-MD     0.6 / 0.45 (hv NMOS)     read disturb at sf, 1.08 V, 125 C
+MD     1.2 / 0.45 (hv NMOS)     read disturb at sf, 1.08 V, 125 C, with VRD = VDD - 0.65 V
 MP     0.8 / 0.25 (lv PMOS)     V_M above the written-zero level; narrow for a cold one
 MN     0.15 / 0.13 (lv NMOS)    minimum gate area
 =====  ======================  =========================================================
@@ -29,26 +29,26 @@ MN     0.15 / 0.13 (lv NMOS)    minimum gate area
 Corner            V_M     MA alone   read (uA)   disturb      hold margin (mV)
                   (V)     (V)                    margin (mV)
 ================  ======  =========  ==========  ===========  ==================
-fs 1.08 V -40 C   0.531   0.451      3.62        499          194
-fs 1.32 V -40 C   0.643   0.479      3.84        619          202
-ss 1.08 V -40 C   0.580   0.473      2.50        546          162
-ss 1.32 V -40 C   0.694   0.502      2.67        672          179
-sf 1.08 V 125 C   0.590   0.268      11.2        278          490
-tt 1.20 V 27 C    see the README's table of results
+fs 1.08 V -40 C   0.531   0.454      10.2        493          194
+fs 1.32 V -40 C   0.643   0.482      10.6        616          201
+ss 1.08 V -40 C   0.580   0.476      8.26        537          161
+ss 1.32 V -40 C   0.694   0.504      8.64        667          178
+sf 1.08 V 125 C   0.590   0.273      19.5        373          490
+sf 1.32 V 125 C   0.700   0.302      20.2        586          619
 ================  ======  =========  ==========  ===========  ==================
 
-"MA alone" is the level that ST reaches through MA by the end of the write pulse with STB held at VSS. The read current is taken with the word-line at VRD and the bit-line at VDD, and the disturb margin is V_M less the peak ST of a zero during a 4 ns read. The hold margin is from the ``hold`` bench. Leakage at ff, 1.32 V, 125 C is 68.5 % of the 6T reference (``leak`` bench).
+"MA alone" is the level that ST reaches through MA by the end of the write pulse with STB held at VSS. The read current is taken with the word-line at VRD and the bit-line at VDD, and the disturb margin is V_M less the peak ST of a zero during a 4 ns read. The hold margin is from the ``hold`` bench. Leakage at ff, 1.32 V, 125 C is 68.9 % of the 6T reference (``leak`` bench).
 
-The conflict between cold retention and hot leakage did close by sizing at nominal devices: the smallest hold margin is 162 mV (ss, 1.08 V, -40 C) against 120 mV, and leakage is 68.5 % against 75 %. The stretch goal of 55 % is missed, because the wider MA that the written zero needs under mismatch costs leakage.
+The conflict between cold retention and hot leakage did close by sizing at nominal devices: the smallest hold margin is 161 mV (ss, 1.08 V, -40 C) against 120 mV, and leakage is 68.9 % against 75 %. The stretch goal of 55 % is missed, because the wider MA that the written zero needs under mismatch costs leakage.
 
 A written one overshoots VDD by up to 0.25 V (1.57 V at ss, 1.32 V) when the word-line returns to VDD, through MA's gate-drain capacitance. It decays by leakage and stays under the kit's 1.6 V limit for lv gates.
 
 Read level and reference
 ------------------------
 
-VRD and VREF each follow one law in VDD, set in ``benches/levels.sp`` for every bench: VRD = VDD - 0.55 V and VREF = VDD - 0.1 V. Both come from the bench through a real source impedance (1.5 kOhm for VRD, 2 kOhm for VREF).
+VRD and VREF each follow one law in VDD, set in ``benches/levels.sp`` for every bench: VRD = VDD - 0.65 V and VREF = VDD - 0.1 V. Both come from the bench through a real source impedance (1.5 kOhm for VRD, 2 kOhm for VREF).
 
-The read current is steep in VRD, because MA sits near threshold at the read level. With the cell above, 50 mV more word-line drop takes the read current at ss, 1.08 V, -40 C from 0.6 uA to 1.8 uA, and a drop of 0.6 V flips a zero at sf, 125 C once MD is narrower than 0.6 um. VDD - 0.55 V gives 2.5 uA at ss, -40 C and keeps a read zero 278 mV under V_M at sf, 1.08 V, 125 C (``cell`` bench, bit-line held at VDD, the worst case). The word-line driver's transmission gate is slowest with the drop in this range at ss, -40 C, where both of its devices sit near threshold (2.75 ns at a 0.5 V drop in the ``wordline`` bench, 0.87 ns at tt). VREF at VDD - 0.1 V put the two sense margins within 4 mV of each other at tt (``read`` bench).
+The read current is steep in VRD, because MA sits near threshold at the read level: at ss, 1.08 V, -40 C it is 2.5 uA with a 0.55 V drop and 8.3 uA with 0.65 V. The word-line driver's transmission gate is also slowest when the drop leaves both of its devices near threshold at ss, -40 C. A larger drop helps both, and the read disturb that it brings at sf, 1.08 V, 125 C is held by a wider MD (1.2 um), which keeps a read zero 373 mV under V_M there with the bit-line held at VDD. VREF sits midway between the lowest one (VDD - 55 mV at ff, 125 C, after the droop of the 6 ns float) and the highest zero (VDD - 156 mV at ss, -40 C), both at sense time in the ``read`` bench.
 
 Sense amplifier
 ---------------
@@ -63,6 +63,9 @@ Written zero failed at fs, 1.08 V, -40 C
 
 Written zero failed in mismatch samples with a positive margin
     Cause: with MA at 0.8/0.2 um and MP at 0.5/0.3 um the margin's mean minus three sigma was 6 mV above zero, yet about one sample in ten stayed at the one, because regeneration through MD needs ST some 30 mV below V_M before the pulse ends. Fix: MA 1.2 um and MP 0.8/0.25 um (32 mV at mean minus three sigma, all 50 samples written). The project row ``written_zero_mismatch`` now holds the written level itself in every sample, beside the margin row.
+
+Bit-line signal too small at ss, -40 C
+    Cause: with VRD = VDD - 0.55 V the first full ``signoff run`` gave 47 mV of bit-line signal at ss and a zero read 42 mV above VREF, so a zero would read as a one, and 98 mV at fs. MA had almost no overdrive, and the word-line took about 2 ns to settle through the transmission gate. Fix: VRD = VDD - 0.65 V, MD widened from 0.6 to 1.2 um so that the stronger read does not flip a zero at sf, 125 C (it did with 0.6 um: the ``cell`` bench read -662 mV of disturb margin). A second run with VREF at VDD - 0.2 V read a zero 44 mV above the reference at ss, because the word-line still takes 2.5 ns to settle there, so VREF went back to VDD - 0.1 V, midway between the worst levels.
 
 Hold bench's operating point found the flipped state
     Cause: at tt, 1.32 V, -40 C the operating point under ``.nodeset`` converged to ST at VSS for a healthy one, and the margin read -1863 mV. Fix: the DC level now comes from the net current into ST, swept through a probe, and the highest stable point is taken for a one and the lowest for a zero. The 50 ms transient still checks it.
