@@ -69,3 +69,10 @@ Bit-line signal too small at ss, -40 C
 
 Hold bench's operating point found the flipped state
     Cause: at tt, 1.32 V, -40 C the operating point under ``.nodeset`` converged to ST at VSS for a healthy one, and the margin read -1863 mV. Fix: the DC level now comes from the net current into ST, swept through a probe, and the highest stable point is taken for a one and the lowest for a zero. The 50 ms transient still checks it.
+
+Sequencer outputs garbled beyond 32 bits
+    Cause: the Icarus shim of ngspice's d_cosim carries at most 32 bits in one Verilog port, and the bench needs 35 outputs (the macro's 26 controls, READY, DONE and an 8-bit error count). Bits 32 and up came out wrong. Fix: the cosimulated top has one input port and two output ports (the macro's controls, and the host's status). On the XSPICE side this is still one input vector and one output vector, in the declared order.
+
+Whole-macro benches over their CPU budget
+    Cause: with ``reltol=1e-4``, which the kit's models need against "timestep too small", ``func`` takes 1580 to 1804 s of one thread per corner and ``read`` about 600 s, against the plan's 15 minutes. Not fixed yet. CI still runs in about 35 minutes on 8 cores because the corners run side by side.
+
