@@ -24,7 +24,7 @@ nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (the core is not drawn yet), from one run of `signoff run signoff/sram.toml` on the tree of commit 862a09d, 2026-12-24, which ended SIGNOFF OPEN. The worst corner of each row is given. The model has not been built, so no figure comes from it yet.
+Every figure below comes from the schematic with estimated wire loads (the core is not drawn yet), from one run of `signoff run signoff/sram.toml` on the tree of commit 862a09d, 2026-12-24, which ended SIGNOFF OPEN. `.ci/run` on a fresh clone of commit 1d146f5, with an empty HOME, gave the same figures. The worst corner of each row is given. The model has not been built, so no figure comes from it yet.
 
 | Row of the specification | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Rows of the project's own, from the same run:
 
 The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at sense time. In the same run the smallest were 41 mV for a one (ff) and 60 mV for a zero (ss).
 
-The whole-macro benches are the long ones. In that run `func` took 1653 s of one thread at tt (1580 to 1804 s over the five corners) and `read` 601 s, against a plan of 15 minutes. The spec check of the whole run took 1804 s on 8 cores.
+The whole-macro benches are the long ones. In that run `func` took 1653 s of one thread at tt (1580 to 1804 s over the five corners) and `read` 601 s, against a plan of 15 minutes. The spec check of the whole run took 1804 s on 8 cores, and the whole of `.ci/run` took 1763 s.
 
 ## Commands
 
