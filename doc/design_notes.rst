@@ -76,3 +76,9 @@ Sequencer outputs garbled beyond 32 bits
 Whole-macro benches over their CPU budget
     Cause: with ``reltol=1e-4``, which the kit's models need against "timestep too small", ``func`` takes 1580 to 1804 s of one thread per corner and ``read`` about 600 s, against the plan's 15 minutes. Not fixed yet. CI still runs in about 35 minutes on 8 cores because the corners run side by side.
 
+Sense amplifier read a 37 mV input wrong
+    Cause: in the first version the NAND output latch hung straight off the StrongARM's two nodes, and its input load depended on the stored bit, which favoured the last decision. Fix: two equal inverters between the StrongARM and a NOR latch, so both nodes see the same load whatever is stored.
+
+Word-line settling to the read level is slower than its target
+    Cause: the driver's interlock costs four gate stages before the transmission gate opens, and at the read level both devices of the gate sit near threshold. With a real row of cells as load, the ``wordline`` bench gives 1.35 ns at tt and 2.5 ns at ss, -40 C, against a target of 0.5 ns. Not fixed yet. The read still meets its rows, but this delay is what sets the bit-line signal at ss.
+

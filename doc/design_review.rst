@@ -29,7 +29,7 @@ First review
      - high
      - StrongARM kickback lands on one input only and a shared VREF takes 16 kicks.
      - Each sense amplifier holds its own reference node on a kit MIM capacitor matched to the bit-line, sampled from VREF during precharge.
-     - ``sa`` bench (kickback on each input and their difference); ``read`` prints both sense margins.
+     - ``sa`` bench (kickback on each input and their difference), run with ``signoff sim`` outside CI since no row uses it; ``read`` prints both sense margins at every corner.
    * - R4
      - high
      - A one read over 15 zeros at ff, 1.32 V, 125 C droops while the bit-line floats 6 ns.
