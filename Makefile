@@ -20,3 +20,36 @@ build/cosim/read/cosim_top.vvp: $(COSIM_SOURCES)
 
 clean:
 	rm -rf build/cosim
+
+# sram_core layout from the kit's device cells, with the own measurement of LU.b and the wide-metal spacing
+KLAYOUT ?= klayout
+KLAYOUT_TECH = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/sram_core.py
+	python3 layout/rules.py build/layout/sram_core.gds
+
+# picture of the drawn core in doc/
+layout-png: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/png.py
+
+# Crossings of the specification's ranges, outside CI: each block's shortest bench at slow and cold,
+# fast and hot at low supply, and with the passives' corner against the transistors', and the
+# written one at fs, 1.32 V, -40 C through func. Logs go to build/crossings/, results to the design notes.
+CROSSING_BENCHES = cell hold sa sa_offset wdrv wordline write
+CROSSING_CORNERS = ss ff_low ss_cap_min ff_cap_max
+CROSSING_JOBS ?= 6
+
+.PHONY: crossings
+crossings: cosim layout
+	mkdir -p build/crossings
+	{ for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do \
+		echo "sweeps/crossings.toml $$bench $$corner"; done; done; \
+	  for corner in $(CROSSING_CORNERS); do echo "sweeps/core_crossings.toml column $$corner"; done; \
+	  echo "sweeps/crossings.toml func fs_high"; } | \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 \
+		--out build/crossings/$$1.$$2 > build/crossings/$$1.$$2.log 2>&1 || echo "crossing $$1 at $$2: missed or failed"'
+	grep -h "^row" build/crossings/*.log
