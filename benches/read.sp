@@ -1,85 +1,239 @@
-* read: word 15 written with ones and read, then with zeros and read, on a zero background
+* read: standby and written checkerboards from the far words, a repeated read and the all-zero word
 .include netlist/sram_core.sp
 .include netlist/sram_array.sp
 .include netlist/sram_row.sp
+.include netlist/sram_precharge.sp
+.include netlist/sram_cell4t.sp
 .include netlist/sram_macro.sp
 .include benches/levels.sp
-.include benches/macro_start.sp
+.include benches/read_start.sp
+.option klu
+
+* stored ones before the first reads
+* Words 14 and 15 start with their ones at 0.48 VDD + 120 mV, under V_M + 120 mV at every corner
+* (V_M is 0.487 VDD at fs and more elsewhere), as ones that have sagged as far as the hold row allows.
+.param one_start={0.48*vdd + 0.12}
 
 .csparam supply={vdd}
 .csparam read_level={vrd}
+.csparam start_level={one_start}
 
 * sequencer and host image
 * The path is relative to the project root, which the control section makes the working folder.
 .model cosim_image d_cosim simulation="ivlng" sim_args=["build/cosim/read/cosim_top.vvp"] delay=100p
 .include benches/drive.sp
 
+* trip point of a lone cell, its ST ramped slowly through the run
+VTRIP trip_ramp 0 pwl(0 0 144n {vdd})
+RTRIP trip_ramp xtrip.st 1
+Xtrip vddm vddm vddm vss sram_cell4t
+
 .control
+* The bridges and the cosimulation would cut the time-step tolerance to a seventh; the default
+* roughly halves the run time and moved no printed figure by more than 0.1 mV or 5 ps.
+set xtrtol=7
 setcs project = "$ROOT"
 cd $project
-save v(xmacro.wl15) v(xmacro.sae_int) i(vddm)
+save v(xmacro.wl0) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.sae_int) i(vddm) v(done) v(xtrip.st) v(xtrip.stb)
+save v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl$bit) v(xmacro.xsa{$bit}.ref) v(dout$bit)
+  save v(xmacro.xsa{$bit}.lat_bl) v(xmacro.xsa{$bit}.lat_ref)
+  save v(xmacro.xcore.xarray_xrow14_xcell{$bit}_st) v(xmacro.xcore.xarray_xrow15_xcell{$bit}_st)
 end
-tran 10p 76n
+tran 100p 144n
 
-* sense instants and word-line edges of the two reads
-let level_sense = const.supply / 2
+let half = const.supply / 2
 let level_wordline = (const.supply + const.read_level) / 2
-meas tran t_sense_one WHEN v(xmacro.sae_int)=$&level_sense RISE=1
-meas tran t_sense_zero WHEN v(xmacro.sae_int)=$&level_sense RISE=2
-meas tran t_word_one WHEN v(xmacro.wl15)=$&level_wordline FALL=2
-meas tran t_word_zero WHEN v(xmacro.wl15)=$&level_wordline FALL=4
+let missing = 0
 
-* per column: bit-line signal, sense margins and access
+* errors counted by the host, read on DONE's edge
+let t_done = -1
+meas tran t_done WHEN v(done)=$&half RISE=1
+if t_done lt 0
+  let missing = missing + 1
+  echo "read: DONE never rose"
+  let t_done = 143e-9
+end
+let errors = 0
+let weight = 1
+foreach index 0 1 2 3 4 5 6 7
+  let level = -1
+  meas tran level FIND v(errors$index) AT=$&t_done
+  let errors = errors + weight * (level gt half)
+  let weight = 2 * weight
+end
+
+* trip point of the cell
+let vm = -1
+meas tran vm FIND v(xtrip.st) WHEN v(xtrip.stb)=v(xtrip.st) CROSS=1
+
+* reads: 1 word 14 standby AAAA, 2 word 15 standby 5555, 3 word 15 written AAAA, 4 the same again,
+* 5 word 15 written 5555, 6 word 0 all zeros
+foreach read 1 2 3 4 5 6
+  let ts$read = -1
+  meas tran ts$read WHEN v(xmacro.sae_int)=$&half RISE=$read
+  let tw$read = -1
+end
+
+* word-line edges: word 15 falls 2 and 5 are writes
+meas tran tw1 WHEN v(xmacro.wl14)=$&level_wordline FALL=1
+meas tran tw2 WHEN v(xmacro.wl15)=$&level_wordline FALL=1
+meas tran tw3 WHEN v(xmacro.wl15)=$&level_wordline FALL=3
+meas tran tw4 WHEN v(xmacro.wl15)=$&level_wordline FALL=4
+meas tran tw5 WHEN v(xmacro.wl15)=$&level_wordline FALL=6
+meas tran tw6 WHEN v(xmacro.wl0)=$&level_wordline FALL=1
+foreach read 1 2 3 4 5 6
+  if ts$read lt 0 or tw$read lt 0
+    let missing = missing + 1
+    echo "read: an edge of read $read is missing"
+  end
+end
+let tn1 = ts1 + 8e-9
+let tn2 = ts2 + 8e-9
+let tn4 = ts4 + 8e-9
+let tn5 = ts5 + 8e-9
+
+* per column: bit-line signal, margins at the latch decision, access time, lowest stored one
 let signal = 10
 let margin_one = 10
 let margin_zero = 10
 let access = 0
+let st_low = 10
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  unlet bl_one bl_zero ref_one ref_zero dout_one dout_zero
-  meas tran bl_one FIND v(xmacro.bl$bit) AT=$&t_sense_one
-  meas tran bl_zero FIND v(xmacro.bl$bit) AT=$&t_sense_zero
-  meas tran ref_one FIND v(xmacro.xsa{$bit}.ref) AT=$&t_sense_one
-  meas tran ref_zero FIND v(xmacro.xsa{$bit}.ref) AT=$&t_sense_zero
-  meas tran dout_one WHEN v(dout$bit)=$&level_sense RISE=1 FROM=$&t_word_one
-  meas tran dout_zero WHEN v(dout$bit)=$&level_sense FALL=1 FROM=$&t_word_zero
-  let value = bl_one - bl_zero
-  if value < signal
-    let signal = value
+
+* the bit read in each access, and the one before it on DOUT
+  let odd = $bit - 2 * floor($bit / 2)
+  let value1 = odd
+  let value2 = 1 - odd
+  let value3 = odd
+  let value4 = odd
+  let value5 = 1 - odd
+  let value6 = 0
+  let before1 = 0
+  let before2 = value1
+  let before3 = value2
+  let before4 = value3
+  let before5 = value4
+  let before6 = value5
+
+  let one_low = 10
+  let zero_high = -10
+  foreach read 1 2 3 4 5 6
+    let instant = ts$read
+    let level = -1
+    meas tran level FIND v(xmacro.bl$bit) AT=$&instant
+    if level lt 0
+      let missing = missing + 1
+      echo "read: no level of bit $bit at read $read"
+    end
+    if value$read eq 1
+      if level lt one_low
+        let one_low = level
+      end
+    else
+      if level gt zero_high
+        let zero_high = level
+      end
+    end
+
+* margin where the latch node of the winning side falls through VDD/2
+    let decision = -1
+    if value$read eq 1
+      meas tran decision WHEN v(xmacro.xsa{$bit}.lat_bl)=$&half FALL=1 FROM=$&instant
+    else
+      meas tran decision WHEN v(xmacro.xsa{$bit}.lat_ref)=$&half FALL=1 FROM=$&instant
+    end
+    if decision lt 0
+      let missing = missing + 1
+      echo "read: bit $bit took no decision in read $read"
+    else
+      let bl_level = -1
+      let ref_level = -1
+      meas tran bl_level FIND v(xmacro.bl$bit) AT=$&decision
+      meas tran ref_level FIND v(xmacro.xsa{$bit}.ref) AT=$&decision
+      if value$read eq 1
+        if bl_level - ref_level lt margin_one
+          let margin_one = bl_level - ref_level
+        end
+      else
+        if ref_level - bl_level lt margin_zero
+          let margin_zero = ref_level - bl_level
+        end
+      end
+    end
+
+* access, where DOUT toggles
+    if value$read ne before$read
+      let instant = tw$read
+      let edge = -1
+      if value$read eq 1
+        meas tran edge WHEN v(dout$bit)=$&half RISE=1 FROM=$&instant
+      else
+        meas tran edge WHEN v(dout$bit)=$&half FALL=1 FROM=$&instant
+      end
+      if edge lt 0
+        let missing = missing + 1
+        echo "read: DOUT $bit did not toggle in read $read"
+      else
+        if edge - instant gt access
+          let access = edge - instant
+        end
+      end
+    end
   end
-  let value = bl_one - ref_one
-  if value < margin_one
-    let margin_one = value
+  if one_low - zero_high lt signal
+    let signal = one_low - zero_high
   end
-  let value = ref_zero - bl_zero
-  if value < margin_zero
-    let margin_zero = value
+
+* lowest ST of each stored one after its read, until the next access
+  let lowest = 10
+  if odd eq 1
+    meas tran lowest MIN v(xmacro.xcore.xarray_xrow14_xcell{$bit}_st) FROM=$&ts1 TO=$&tn1
+    let low_written = 10
+    meas tran low_written MIN v(xmacro.xcore.xarray_xrow15_xcell{$bit}_st) FROM=$&ts3 TO=$&tn4
+  else
+    meas tran lowest MIN v(xmacro.xcore.xarray_xrow15_xcell{$bit}_st) FROM=$&ts2 TO=$&tn2
+    let low_written = 10
+    meas tran low_written MIN v(xmacro.xcore.xarray_xrow15_xcell{$bit}_st) FROM=$&ts5 TO=$&tn5
   end
-  let value = dout_one - t_word_one
-  if value > access
-    let access = value
+  if low_written lt lowest
+    let lowest = low_written
   end
-  let value = dout_zero - t_word_zero
-  if value > access
-    let access = value
+  if lowest gt 5
+    let missing = missing + 1
+    echo "read: no level of the stored ones of bit $bit"
+  end
+  if lowest lt st_low
+    let st_low = lowest
   end
 end
 
 * energy of the all-zero read, from the macro's own supply over its eight periods
-let read_start = t_sense_zero - 8e-9
-let read_end = t_sense_zero + 8e-9
+let read_start = ts6 - 8e-9
+let read_end = ts6 + 8e-9
+let charge_read = 1
 meas tran charge_read INTEG i(vddm) FROM=$&read_start TO=$&read_end
 
-let bl_signal_mv = 1e3 * signal
-let margin_one_mv = 1e3 * margin_one
-let margin_zero_mv = 1e3 * margin_zero
-let t_access_ns = 1e9 * access
-let energy_pj = -1e12 * const.supply * charge_read
-echo "bl_signal_mv = $&bl_signal_mv"
-echo "margin_one_mv = $&margin_one_mv"
-echo "margin_zero_mv = $&margin_zero_mv"
-echo "t_access_ns = $&t_access_ns"
-echo "energy_pj = $&energy_pj"
+* A missing crossing leaves the figures unprinted, so the rows that use them fail.
+if missing gt 0 or vm lt 0 or charge_read gt 0
+  echo "read: $&missing crossings missing; no figures"
+else
+  let bl_signal_mv = 1e3 * signal
+  let margin_one_mv = 1e3 * margin_one
+  let margin_zero_mv = 1e3 * margin_zero
+  let t_access_ns = 1e9 * access
+  let energy_pj = -1e12 * const.supply * charge_read
+  let one_start_gap_mv = 1e3 * (vm + 0.12 - const.start_level)
+  let st_one_low_mv = 1e3 * (st_low - vm)
+  echo "errors = $&errors"
+  echo "bl_signal_mv = $&bl_signal_mv"
+  echo "margin_one_mv = $&margin_one_mv"
+  echo "margin_zero_mv = $&margin_zero_mv"
+  echo "t_access_ns = $&t_access_ns"
+  echo "energy_pj = $&energy_pj"
+  echo "one_start_gap_mv = $&one_start_gap_mv"
+  echo "st_one_low_mv = $&st_one_low_mv"
+end
 .endc
 .end

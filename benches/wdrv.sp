@@ -44,10 +44,10 @@ let half = vsup/2
 meas tran t_wre when v(wre)=half rise=1
 meas tran t_low when v(bl)=0.05 fall=1
 let t_fall_ns = 1e9*(t_low - t_wre)
-meas tran bl_zero_mv find v(bl) at=11.9n
-let bl_zero_mv = 1000*bl_zero_mv
-meas tran storage_zero_mv find v(storage) at=11.9n
-let storage_zero_mv = 1000*storage_zero_mv
+meas tran bl_zero find v(bl) at=11.9n
+let bl_zero_mv = 1000*bl_zero
+meas tran storage_zero find v(storage) at=11.9n
+let storage_zero_mv = 1000*storage_zero
 
 * precharge restore
 meas tran t_pch when v(pch_b)=half fall=1

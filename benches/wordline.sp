@@ -10,22 +10,38 @@ Word-line path bench: decoder and 16 word-line drivers, write row 15 then read r
 * word-line load: a row of real cells, bit-lines parked at VDD, its wire in two sections
 .include netlist/sram_cell4t.sp
 .include netlist/sram_row.sp
-.subckt wl_load NEAR FAR VDD VSS
+.subckt wl_load NEAR FAR BL VDD VSS
 XCN NEAR VSS cparasitic c=3.25f
 RW NEAR FAR 35   $ about 40 um of Metal1
 XCF FAR VSS cparasitic c=3.25f
-Xrow FAR VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS sram_row
+Xrow FAR BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL VDD VSS sram_row
 .ends wl_load
 
 * supplies
 * The decoder, the drivers and the control buffers have their own sources so that their energy is read apart.
+* The load rows' bit-lines have theirs too, which keeps the cells' read current out of the word-line energy.
 Vdd vdd 0 {vdd}
+Vbl vbl 0 {vdd}
 Vdec vdec 0 {vdd}
 Vctl vctl 0 {vdd}
 Vstim vstim 0 {vdd}
 Vrd vrd_src 0 {vrd}
 Rrd vrd_src vrd 1.5k
 XCVRD vrd 0 cparasitic c=10f
+
+* read level decoupling, as the macro holds it on its VRD line
+* The MIM takes the selected word-line's charge, which the 1.5 kOhm source alone returns only
+* over about 1 ns. About 8 pF keeps the step on VRD under 7 mV at ff.
+XDVRD0 vrd 0 cap_cmim w=36u l=36u
+XDVRD1 vrd 0 cap_cmim w=36u l=36u
+XDVRD2 vrd 0 cap_cmim w=36u l=36u
+XDVRD3 vrd 0 cap_cmim w=36u l=36u
+
+* trip point probe, a lone cell whose ST is forced after the transient
+* It hangs off 1e18 ohm during the transient, which leaks under 1e-18 A.
+Xprobe vdd vdd vdd 0 sram_cell4t
+Vforce force 0 0
+Rforce force xprobe.st 1e18
 
 * stimulus through kit buffers, edges 2 ns apart
 Va3 a3_src 0 pwl(0 {vdd} 16n {vdd} 16.08n 0)
@@ -72,28 +88,32 @@ XD12 rb12 wle rde wre vrd wl12 vdd 0 sram_wldrv
 XD13 rb13 wle rde wre vrd wl13 vdd 0 sram_wldrv
 XD14 rb14 wle rde wre vrd wl14 vdd 0 sram_wldrv
 XD15 rb15 wle rde wre vrd wl15 vdd 0 sram_wldrv
-XL0 wl0 wl0f vdd 0 wl_load
-XL1 wl1 wl1f vdd 0 wl_load
-XL2 wl2 wl2f vdd 0 wl_load
-XL3 wl3 wl3f vdd 0 wl_load
-XL4 wl4 wl4f vdd 0 wl_load
-XL5 wl5 wl5f vdd 0 wl_load
-XL6 wl6 wl6f vdd 0 wl_load
-XL7 wl7 wl7f vdd 0 wl_load
-XL8 wl8 wl8f vdd 0 wl_load
-XL9 wl9 wl9f vdd 0 wl_load
-XL10 wl10 wl10f vdd 0 wl_load
-XL11 wl11 wl11f vdd 0 wl_load
-XL12 wl12 wl12f vdd 0 wl_load
-XL13 wl13 wl13f vdd 0 wl_load
-XL14 wl14 wl14f vdd 0 wl_load
-XL15 wl15 wl15f vdd 0 wl_load
+XL0 wl0 wl0f vbl vdd 0 wl_load
+XL1 wl1 wl1f vbl vdd 0 wl_load
+XL2 wl2 wl2f vbl vdd 0 wl_load
+XL3 wl3 wl3f vbl vdd 0 wl_load
+XL4 wl4 wl4f vbl vdd 0 wl_load
+XL5 wl5 wl5f vbl vdd 0 wl_load
+XL6 wl6 wl6f vbl vdd 0 wl_load
+XL7 wl7 wl7f vbl vdd 0 wl_load
+XL8 wl8 wl8f vbl vdd 0 wl_load
+XL9 wl9 wl9f vbl vdd 0 wl_load
+XL10 wl10 wl10f vbl vdd 0 wl_load
+XL11 wl11 wl11f vbl vdd 0 wl_load
+XL12 wl12 wl12f vbl vdd 0 wl_load
+XL13 wl13 wl13f vbl vdd 0 wl_load
+XL14 wl14 wl14f vbl vdd 0 wl_load
+XL15 wl15 wl15f vbl vdd 0 wl_load
 
 .control
 save v(vdd) v(vrd_src) v(vrd) v(a0) v(rb0) v(wle_in) v(wle) v(wl0f) v(wl15f) i(vdd) i(vdec) i(vctl)
 + v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7)
 + v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
-tran 5p 32n
+save v(xprobe.st) v(xprobe.stb)
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xl0.xrow.xcell{$bit}.st)
+end
+tran 10p 32n
 let vd = v(vdd)[0]
 let vr = v(vrd_src)[0]
 let half = vd/2
@@ -110,6 +130,21 @@ meas tran tow trig v(wle) val=$&half fall=1 targ v(wl15f) val=$&vdd_near rise=1
 meas tran tr trig v(wle) val=$&half rise=2 targ v(wl0f) val=$&vrd_near fall=1
 meas tran tor trig v(wle) val=$&half fall=2 targ v(wl0f) val=$&vdd_near rise=1
 meas tran wlr find v(wl0f) at=23.9n
+
+* read row below VRD, through the read and its release, at both ends
+* An undershoot strengthens every access device of the row, which lifts a zero being read.
+meas tran wl_low_near min v(wl0) from=20n to=26n
+meas tran wl_low_far min v(wl0f) from=20n to=26n
+
+* zeros of the read row, bit-lines held at VDD, from the read to the end
+let zero_peak = 0
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  unlet st_peak
+  meas tran st_peak max v(xl0.xrow.xcell{$bit}.st) from=20n to=32n
+  if st_peak > zero_peak
+    let zero_peak = st_peak
+  end
+end
 
 * address to row select
 meas tran tdec trig v(a0) val=$&half fall=1 targ v(rb0) val=$&half fall=1
@@ -167,5 +202,20 @@ echo "t_decode_ns = $&t_decode_ns"
 echo "t_ctlbuf_ns = $&t_ctlbuf_ns"
 echo "t_wle_rise_ps = $&t_wle_rise_ps"
 echo "t_wle_fall_ps = $&t_wle_fall_ps"
+
+let read_undershoot_mv = (vr - (wl_low_near + wl_low_far - abs(wl_low_near - wl_low_far))/2)*1e3
+let zero_peak_mv = zero_peak*1e3
+echo "read_undershoot_mv = $&read_undershoot_mv"
+echo "zero_peak_mv = $&zero_peak_mv"
+set zero_peak_level = "$&zero_peak"
+
+* read disturb margin against the cell's own trip point
+alter Rforce resistance=1
+dc Vforce 0 $&vd 2m
+meas dc vm when v(xprobe.stb)=v(xprobe.st) cross=1
+let vm_mv = vm*1e3
+let disturb_margin_mv = (vm - $zero_peak_level)*1e3
+echo "vm_mv = $&vm_mv"
+echo "disturb_margin_mv = $&disturb_margin_mv"
 .endc
 .end

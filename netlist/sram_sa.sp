@@ -5,8 +5,34 @@
 * reference sample
 * The switch copies the precharge device so that both inputs take the same charge when PCH_B rises.
 Xref_switch REF PCH_B VREF VDD sg13_lv_pmos w=1.0u l=0.13u
-* 4 x 4 um gives 24.6 fF against a 25 fF column, and the amplifier's own input loads both sides alike
-Xref_cap REF VSS cap_cmim w=4u l=4u
+
+* column dummy
+* REF carries the bit-line's own devices, so that its junctions and overlaps follow the column across corners and the kick lands on equal nodes.
+* The dummies' far terminals float, as the storage nodes and the write driver's inner nodes do, so they add capacitance but draw no leakage from REF.
+Xdummy_access0 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access1 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access2 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access3 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access4 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access5 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access6 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access7 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access8 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access9 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access10 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access11 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access12 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access13 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access14 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_access15 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+Xdummy_write_n REF VSS DUMMY_PULL_N VSS sg13_lv_nmos w=1.0u l=0.13u
+Xdummy_write_p REF VDD DUMMY_PULL_P VDD sg13_lv_pmos w=2.0u l=0.13u
+
+* bit-line wire
+* 2.75 x 2.75 um gives 11.8 fF (1.5 fF/um2 and 0.04 fF/um of edge). It was sized from the column bench on the
+* extracted core, where the edge column 15 came out about 2 fF heavier than REF with 9 fF here, and the
+* inner bit-lines carry 1 to 1.4 fF more wire than the edge ones.
+Xref_cap REF VSS cap_cmim w=2.75u l=2.75u
 
 * input pair and tail
 * 10/0.15 um, 1.5 um2 each, gives 4.5 mV of pair threshold sigma and leaves room for the latch inside 8 mV
@@ -14,14 +40,14 @@ Xref_cap REF VSS cap_cmim w=4u l=4u
 Xin_bl DIFF_BL BL TAIL VSS sg13_lv_nmos w=10.0u l=0.15u
 Xin_ref DIFF_REF REF TAIL VSS sg13_lv_nmos w=10.0u l=0.15u
 * 0.6 um, narrow, so the pair runs at low overdrive and high gm/I
-* A wider tail decides faster but lets the latch mismatch through almost undivided.
-Xtail TAIL SAE VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+* A wider tail decides faster but passes more of the latch mismatch to the input. At ss, 0.2 um decides faster than 0.13 or 0.3 um.
+Xtail TAIL SAE VSS VSS sg13_lv_nmos w=0.6u l=0.2u
 
 * cross-coupled latch
-* 2.0/0.4 um, 0.8 um2 each, its threshold mismatch reaches the input at about 0.6, the largest share after the pair
-Xlatch_n_bl LAT_BL LAT_REF DIFF_BL VSS sg13_lv_nmos w=2.0u l=0.4u
-Xlatch_n_ref LAT_REF LAT_BL DIFF_REF VSS sg13_lv_nmos w=2.0u l=0.4u
-* 1.0/0.25 um, weak, it acts late in the decision, so its mismatch reaches the input at under 0.2
+* 3.0/0.4 um, 1.2 um2 each. Its threshold mismatch reaches the input at about 0.7 at tt and undivided at ff, where it is the largest share of the offset.
+Xlatch_n_bl LAT_BL LAT_REF DIFF_BL VSS sg13_lv_nmos w=3.0u l=0.4u
+Xlatch_n_ref LAT_REF LAT_BL DIFF_REF VSS sg13_lv_nmos w=3.0u l=0.4u
+* 1.0/0.25 um, weak, it acts late in the decision, so its mismatch reaches the input at under 0.3
 Xlatch_p_bl LAT_BL LAT_REF VDD VDD sg13_lv_pmos w=1.0u l=0.25u
 Xlatch_p_ref LAT_REF LAT_BL VDD VDD sg13_lv_pmos w=1.0u l=0.25u
 
@@ -34,11 +60,11 @@ Xreset_diff_ref DIFF_REF SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * latch buffers
 * Equal inverters isolate the StrongARM nodes from the output latch, whose input load depends on the stored bit and would otherwise favour the last decision.
-* minimum inverters, the same load on both StrongARM nodes
-Xset_n SET LAT_BL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-Xset_p SET LAT_BL VDD VDD sg13_lv_pmos w=0.6u l=0.13u
-Xclear_n CLEAR LAT_REF VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-Xclear_p CLEAR LAT_REF VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+* the same load on both StrongARM nodes, twice minimum to keep SAE to DOUT within 0.8 ns at ss with the wider latch
+Xset_n SET LAT_BL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+Xset_p SET LAT_BL VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+Xclear_n CLEAR LAT_REF VSS VSS sg13_lv_nmos w=0.6u l=0.13u
+Xclear_p CLEAR LAT_REF VDD VDD sg13_lv_pmos w=1.2u l=0.13u
 
 * output latch
 * Set and clear sit low while the StrongARM is reset, so the NOR latch holds DOUT.

@@ -22,32 +22,44 @@ module sram_host #(
 );
 
     // access list as {write, address, data}
-    localparam int FUNC_COUNT = 12;
-    localparam int READ_COUNT = 4;
+    localparam int FUNC_COUNT = 8;
+    localparam int READ_COUNT = 8;
     localparam int COUNT = (PROGRAM == 0) ? FUNC_COUNT : READ_COUNT;
+
+    // The read program starts with words 14 and 15 holding a checkerboard whose ones sit at
+    // their standby level (set by the bench) and reads both, so that every column reads a
+    // one that has sagged in standby next to neighbours reading zeros. It then writes word 15
+    // and reads it twice in a row, writes the inverse and reads it, and ends on the all-zero
+    // word 0. Every read but the repeat toggles outputs.
+    localparam logic [15:0] READ_START_WORD14 = (PROGRAM == 0) ? 16'h0000 : 16'hAAAA;
+    localparam logic [15:0] READ_START_WORD15 = (PROGRAM == 0) ? 16'h0000 : 16'h5555;
 
     function automatic logic [20:0] access(input int index);
         if (PROGRAM == 0) begin
+            // Word 0 is read after word 15 is written, so a row decoder that also selected
+            // word 0 would be caught; every read after the first toggles all 16 outputs.
             case (index)
-                0:  return {1'b1, 4'd0,  16'h5555};
-                1:  return {1'b0, 4'd0,  16'h0000};
-                2:  return {1'b1, 4'd15, 16'hAAAA};
-                3:  return {1'b0, 4'd15, 16'h0000};
-                4:  return {1'b0, 4'd0,  16'h0000};
-                5:  return {1'b0, 4'd15, 16'h0000};
-                6:  return {1'b1, 4'd15, 16'h5555};
-                7:  return {1'b0, 4'd15, 16'h0000};
-                8:  return {1'b1, 4'd0,  16'hAAAA};
-                9:  return {1'b0, 4'd0,  16'h0000};
-                10: return {1'b0, 4'd15, 16'h0000};
+                0: return {1'b1, 4'd0,  16'h5555};
+                1: return {1'b1, 4'd15, 16'hAAAA};
+                2: return {1'b0, 4'd0,  16'h0000};
+                3: return {1'b0, 4'd15, 16'h0000};
+                4: return {1'b1, 4'd15, 16'h5555};
+                5: return {1'b1, 4'd0,  16'hAAAA};
+                6: return {1'b0, 4'd15, 16'h0000};
+                7: return {1'b0, 4'd0,  16'h0000};
                 default: return {1'b0, 4'd0, 16'h0000};
             endcase
         end else begin
             case (index)
-                0: return {1'b1, 4'd15, 16'hFFFF};
+                0: return {1'b0, 4'd14, 16'h0000};
                 1: return {1'b0, 4'd15, 16'h0000};
-                2: return {1'b1, 4'd15, 16'h0000};
-                default: return {1'b0, 4'd15, 16'h0000};
+                2: return {1'b1, 4'd15, 16'hAAAA};
+                3: return {1'b0, 4'd15, 16'h0000};
+                4: return {1'b0, 4'd15, 16'h0000};
+                5: return {1'b1, 4'd15, 16'h5555};
+                6: return {1'b0, 4'd15, 16'h0000};
+                7: return {1'b0, 4'd0,  16'h0000};
+                default: return {1'b0, 4'd0, 16'h0000};
             endcase
         end
     endfunction
@@ -80,8 +92,10 @@ module sram_host #(
             ERRORS        <= 8'd0;
             check_pending <= 1'b0;
             expected      <= 16'd0;
-            for (int word = 0; word < 16; word++)
+            for (int word = 0; word < 14; word++)
                 memory[word] <= 16'd0;
+            memory[14]    <= READ_START_WORD14;
+            memory[15]    <= READ_START_WORD15;
         end else begin
             // check of the previous read
             if (READY && check_pending) begin
