@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the sizing runs of the cell and every design failure met so far, with its cause and fix. Figures are from the schematic (``signoff sim signoff/sram.toml BENCH --corner C``) unless a line says otherwise.
+These notes keep the sizing runs of the cell and every design failure met so far, with its cause and fix. Each figure names its bench and corner (``signoff sim signoff/sram.toml BENCH --corner C``, or ``signoff/sram_core.toml`` for ``column``). The cell, hold and leakage benches run on the schematic cell. Since the core was drawn, ``func``, ``read``, ``write``, ``standby`` and ``column`` run on its extraction with the periphery on the schematic, and a line says so where a figure is older.
 
 Cell sizing
 -----------
@@ -41,7 +41,7 @@ sf 1.32 V 125 C   0.700   0.302      20.2        586          619
 
 The conflict between cold retention and hot leakage did close by sizing at nominal devices: the smallest hold margin is 161 mV (ss, 1.08 V, -40 C) against 120 mV, and leakage is 68.9 % against 75 %. The stretch goal of 55 % is missed, because the wider MA that the written zero needs under mismatch costs leakage.
 
-A written one overshoots VDD by up to 0.25 V (1.57 V at ss, 1.32 V) when the word-line returns to VDD, through MA's gate-drain capacitance. It decays by leakage and stays under the kit's 1.6 V limit for lv gates.
+A written one overshoots VDD when the word-line returns to VDD, through MA's gate-drain capacitance. On the schematic it reached 1.57 V at ss, 1.32 V. On the extraction, written through the write drivers, ``write`` gives 1.495 V there, against the 1.65 V that the SG13G2 Process Specification (section 2.1) allows on lv gates at 125 C. The project row written_one_peak holds it at every corner and both supplies.
 
 Read level and reference
 ------------------------
@@ -53,7 +53,88 @@ The read current is steep in VRD, because MA sits near threshold at the read lev
 Sense amplifier
 ---------------
 
-Each amplifier samples VREF onto its own 24.6 fF MIM capacitor during precharge. The StrongARM input pair (10/0.15 um, 1.5 um2 of gate) kicks both inputs down by 300 to 400 mV at the decision, far more than the tens of mV that the plan assumed. Because the two inputs see nearly the same capacitance, the residue is under 3 mV in the ``sa`` bench. Two hazards follow, and neither has its own bench yet: a cell holding a one still has its word-line at VRD for a few hundred ps after SAE rises and shares charge with a bit-line that the kick pulled down, and any difference between the column's capacitance and the reference capacitor leaves about 4 mV of residue per percent. The offset sigma was 6.75 mV at tt and 5.4 mV at ss from 20 fixed seeds, run outside CI with the kit's mismatch sections.
+Each amplifier samples VREF onto its own reference node during precharge. The StrongARM input pair (10/0.15 um, 1.5 um2 of gate) kicks both inputs down by about 290 mV at the decision, so the two inputs must carry the same capacitance, or the kick leaves a bias. The residue is about 2.9 mV per percent of mismatch: the first cut's 4 x 4 um MIM against a real column left -16.7, -6.1 and -32.8 mV at tt, ss and ff (``sa`` on copies with the old MIM).
+
+REF therefore carries the column's own devices: sixteen copies of the access device with their gates at VDD, the write driver's two output devices held off, and the reference switch, which copies the precharge device. Their far terminals float, as the storage nodes and the driver's inner nodes do. A MIM of 2.75 x 2.75 um (11.8 fF) stands for the bit-line wire alone. It was sized from ``column`` on the extracted core, where the edge column came out about 2 fF heavier than REF with a 9 fF MIM, and the inner columns carry 1 to 1.4 fF more wire than the edge ones when their neighbours stand still. When every amplifier kicks together the neighbours move together, and the inner and edge columns look alike.
+
+======  ================  =================  ============
+Corner  Column (fF)       REF (fF)           Difference
+======  ================  =================  ============
+tt      40.58             40.72              +0.3 %
+ss      40.71             41.86              +2.8 %
+ff      39.63             39.68              +0.1 %
+======  ================  =================  ============
+
+These are from ``column`` on the extracted core (column 15, an edge column, with its amplifier and write driver) after the bit-line shield was drawn, by a known charge into each floating node. In ``sa``, whose column is sixteen real cells, a precharge, a disabled write driver and 12 fF of wire, the kick residue at the decision is -1.3 mV at tt.
+
+The offset is found by bisection in ``sa_offset``: seven halvings of a 80 mV window with ``alterparam`` and ``reset`` in one mismatch sample, then a check of either end that the search ran into. With the first sizes its sigma over 50 samples was 8.63 mV at ff, over the 8 mV budget, because at ff the latch NMOS's mismatch reaches the input undivided. The latch NMOS went from 2.0/0.4 to 3.0/0.4 um, the tail from 0.6/0.13 to 0.6/0.2 um, and the set and clear inverters to twice minimum to keep SAE to DOUT at 0.788 ns at ss. The sigma is now 5.22, 4.70 and 7.20 mV at tt, ss and ff (50 samples each, row sense_offset).
+
+Core layout
+-----------
+
+``layout/sram_core.py`` draws the core from the kit's device cells: one cell of 2.32 x 4.24 um, mirrored in pairs of rows and columns and arrayed as two halves of 8 columns with a tie column at each end and between columns 7 and 8. The core is 44.32 x 71.94 um (3188 um2). Bit-lines run vertically on Metal2, word-lines horizontally on Metal1, and word 0 sits next to the precharge row. The script also measures two of the kit's rules on its own output (``layout/rules.py``): the farthest N+ area lies 10.28 um from a substrate tie (LU.b, at most 20 um), and the smallest space beside a wide Metal1 or Metal2 line is 0.51 and 0.25 um. ``doc/layout.png`` was made by ``make layout-png``.
+
+In the first drawing the two bit-lines of each mirrored pair faced each other across their shared edge and coupled by 4.1 fF of 14.8 fF. A one read next to neighbours reading zeros lost about 12 mV more than on an edge column. A 0.2 um VSS line on Metal2 now runs along that edge, and the access device moved 0.33 um away from it. The coupling fell to 0.66 fF and every bit-line carries 13.7 to 13.8 fF of wiring (``signoff extract``).
+
+Read path on the extraction
+---------------------------
+
+``read`` starts words 14 and 15 with the checkerboards 0xAAAA and 0x5555, their ones at 0.48 VDD + 120 mV. That level is below V_M + 120 mV at every corner, since V_M is 0.487 VDD at fs and higher elsewhere (``cell`` at 1.08, 1.2 and 1.32 V), so the bench reads a one that has sagged as far as the hold row allows. It is lower than that limit by 81 mV at ss and 21 mV at fs, which the row read_standby_one_start prints. A level per corner would need the cell's trip point before the transient, and a second analysis stops the cosimulated sequencer. The bench then writes word 15, reads it twice in a row, writes the inverse, reads it, and reads the all-zero word 0 for the energy.
+
+At ss on the extraction a one that has sat in standby loses about 48 mV before sense enable (about 27 mV of it to the storage node's own charge, the rest to its neighbours and the 15 zeros of its column), while a zero falls about 140 mV. The zero's fall is limited by the read level rather than by time, because MA's source falls with the bit-line and MA runs out of gate drive about 150 mV below VDD at ss, -40 C. This is why the bit-line signal at ss is only a little above 100 mV even with the word-line settled in 0.9 ns. ``column``, with its word-line driven through 2 kOhm, shows the lever: 119, 143 and 184 mV at ss for VRD at VDD - 0.65, 0.68 and 0.73 V. A lower read level is held back by the read disturb at sf, 1.08 V, 125 C. With MD at 1.2 um the zero flips beyond VDD - 0.72 V in ``cell`` and already at VDD - 0.68 V in ``wordline``, whose driver adds its release transient, while MD at 1.6 um holds 324 to 423 mV of disturb margin over 50 samples at VDD - 0.73 V. That change needs a taller cell, so it is left for the next revision of the cell.
+
+The read current row uses this arithmetic. The column is 40.7 fF at ss (``column``), the budget is 100 mV plus three sigmas of an 8 mV offset, and the window is 4 ns less the 1 ns that the word-line may take to settle (row wordline_read_settle). This needs 40.7 fF x 124 mV / 3 ns = 1.7 uA. ``cell`` gives 7.23 uA at mean minus three sigma over 50 samples at ss. That figure is taken with the bit-line held at VDD, so it overstates the current that flows while the bit-line falls, and the bit-line signal on the extraction stays the binding check.
+
+Word-line driver
+----------------
+
+The first driver took 1.33 ns at tt and 2.51 ns at ss to bring the far end of a row within 10 mV of VRD, against a 0.5 ns target (``wordline``). Its interlock cost four gate stages before the transmission gate opened, the gate's NMOS had only 0.65 V of drive at the read level, and the 1.5 kOhm source of VRD returned the word-line's charge only over about 1 ns. RP is now driven one stage after PUG, the transmission gate's NMOS is 12 um wide, and the macro holds 7.8 pF of MIM (four 36 x 36 um capacitors, 5184 um2) on its VRD line. Settling is 0.53 ns at tt, 0.90 ns at ss and 0.39 to 0.64 ns at the other corners. The wide NMOS dropped an 81 mV undershoot onto the word-line at release, which flipped a zero being read at sf, 125 C (disturb margin -119 mV). A 9 um dummy NMOS gated by SELB returns that charge, and the undershoot is 21 mV. The costs are 1.23 uA more idle current at ff, 1.32 V, 125 C and about 0.33 pJ more per read at tt. The decoupling MIM is larger than the core, and a lower source impedance for VRD would shrink it.
+
+Standby current of the whole macro
+----------------------------------
+
+``standby`` takes the idle macro's current from a settled 10 us transient, and the array's share from a lone core in the same state on its own supply. At ff, 1.32 V, 125 C the macro draws 7159 nA, of which the array is 1831 nA and the periphery 5328 nA. At tt it is 42.0 nA (9.6 nA in the array). A copy of the macro with one supply per block put 2913 nA of the ff periphery in the word-line drivers (182 nA a row), 1289 nA in the sense amplifiers, 713 nA in the five control buffers, whose 10 um output PMOS is off at full bias, 227 nA in the decoder and 74 nA in the write drivers. Reducing it is work beyond the specification's leakage row, which compares one cell with one 6T cell.
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block's shortest bench once, without mismatch, at four corners beyond the specification's five (``sweeps/crossings.toml`` and ``sweeps/core_crossings.toml``): ss (1.08 V, -40 C), ff_low (ff, 1.08 V, 125 C), ss_cap_min (ss transistors with the best-case passives, 1.08 V, -40 C) and ff_cap_max (ff transistors with the worst-case passives, 1.32 V, 125 C). ``func`` ran once at fs_high (fs, 1.32 V, -40 C), where the written one rises highest. The core is the extraction, the other blocks their schematics. A row with its own supplies and temperatures (hold, write) keeps them and takes only the corner's process and passives. The figures below are from one run of ``make crossings`` on the tree of this section, 2026-12-25. Every row was met, so no case is listed.
+
+==========  ==========================================================================================
+Corner      Figures (row or printed figure: worst value)
+==========  ==========================================================================================
+ss          column 118.9 mV; hold margin 161.0 mV, hold under traffic 135.2 mV; word-line settle 0.896 ns, release 0.846 ns, dip 2.5 mV, read disturb 518 mV; write bit-line fall 0.376 ns; written one 1.474 V; cell read 8.26 uA, disturb 537 mV; sa 0 wrong decisions, offset -1.18 mV
+ff_low      column 288.5 mV; hold margin 428.7 mV, hold under traffic 274.6 mV; word-line settle 0.499 ns, release 0.591 ns, dip 2.6 mV, read disturb 279 mV; write bit-line fall 0.270 ns, driver leakage 6.2 nA; written one 1.447 V; cell read 22.6 uA, disturb 373 mV; sa 0 wrong decisions, offset -0.73 mV
+ss_cap_min  column 118.9 mV; hold as at ss; word-line settle 0.906 ns, release 0.837 ns, dip 2.6 mV, read disturb 518 mV; write bit-line fall 0.321 ns; written one 1.474 V; cell as at ss; sa 0 wrong decisions, offset -0.58 mV
+ff_cap_max  column 282.7 mV; hold as at ff_low; word-line settle 0.374 ns, release 0.455 ns, dip 3.1 mV, read disturb 499 mV; write bit-line fall 0.249 ns, driver leakage 7.1 nA; written one 1.446 V; cell read 23.3 uA, disturb 541 mV; sa 0 wrong decisions, offset -1.17 mV
+fs_high     ``func``: 0 wrong bits (607 s of one thread)
+==========  ==========================================================================================
+
+The offsets are the nominal amplifier's systematic offset, since the crossings run without mismatch. The narrowest case is the word-line's settling at ss_cap_min, 0.906 ns against the project's 1.0 ns, and the column's 118.9 mV at ss, which the best-case passives barely move (118.90 against 118.94 mV): the extracted wire is plain capacitance, which the kit's passive corner does not scale, and the junctions follow the transistors' corner.
+
+Simulation time
+---------------
+
+``func`` took 1650 to 2300 s of one thread per corner in the first cut. Almost all of it is device evaluation (764 of 875 s in one run), so the number of Newton iterations sets the time. Four changes brought it under the 15 minutes of the plan:
+
+* ``.option klu``, and a 100 ps print step, which is also the largest step.
+* ``set xtrtol=7``. With any XSPICE device in the circuit ngspice cuts the truncation tolerance from 7 to 1, which roughly doubled the time points.
+* Eight accesses in ``func``: the checkerboard and its inverse written to words 0 and 15 and read back, word 0 read after word 15 is written. ``read`` covers the read right after a write.
+* The step alone did not help: 200 ps gave 9443 accepted points against 9931 at 100 ps, because the edges set the step.
+
+=====================================================  =========  =================================================
+Run (one thread)                                       CPU (s)    Figures
+=====================================================  =========  =================================================
+``func`` tt, first cut, 10 ps, 12 accesses, schematic  2551       0 errors
+``func`` tt, KLU, 100 ps, 8 accesses, extraction       1008       0 errors
+the same with ``xtrtol=7``                             658        0 errors
+``read`` tt, 10 ps, schematic with wire estimates      1867       183.74 mV, 60.45 / 91.03 mV, 4.0895 ns, 2.4175 pJ
+the same with KLU and 100 ps                           833        183.91 mV, 60.46 / 91.06 mV, 4.0825 ns, 2.4149 pJ
+``read`` ss, KLU, 100 ps, extraction                   1068       89.43 mV, 10.91 / 55.14 mV, 4.1378 ns, 2.3658 pJ
+the same with ``xtrtol=7``                             687        89.53 mV, 10.90 / 55.20 mV, 4.1422 ns, 2.3696 pJ
+=====================================================  =========  =================================================
+
+The figures are the bit-line signal, the one and zero margins, the access time and the read energy. The ss pair ran before the bit-line shield and the new word-line driver. No figure moved by more than 0.2 mV, 7 ps or 0.004 pJ, under a tenth of its margin. The CPU times were taken with other runs on the machine and vary by about a third with its load. On the final design ``func`` took 701 s at tt and 685 s at ss, and ``read`` 686 to 699 s.
 
 Failures met
 ------------
@@ -74,11 +155,25 @@ Sequencer outputs garbled beyond 32 bits
     Cause: the Icarus shim of ngspice's d_cosim carries at most 32 bits in one Verilog port, and the bench needs 35 outputs (the macro's 26 controls, READY, DONE and an 8-bit error count). Bits 32 and up came out wrong. Fix: the cosimulated top has one input port and two output ports (the macro's controls, and the host's status). On the XSPICE side this is still one input vector and one output vector, in the declared order.
 
 Whole-macro benches over their CPU budget
-    Cause: with ``reltol=1e-4``, which the kit's models need against "timestep too small", ``func`` takes 1580 to 1804 s of one thread per corner and ``read`` about 600 s, against the plan's 15 minutes. Not fixed yet. CI still runs in about 35 minutes on 8 cores because the corners run side by side.
+    Cause: with ``reltol=1e-4``, which the kit's models need against "timestep too small", ``func`` took 1580 to 1804 s of one thread per corner and ``read`` about 600 s, against the plan's 15 minutes. ngspice also cut the truncation tolerance to a seventh for the XSPICE devices. Fix: KLU, ``xtrtol=7`` and a shorter access list (section Simulation time).
 
 Sense amplifier read a 37 mV input wrong
     Cause: in the first version the NAND output latch hung straight off the StrongARM's two nodes, and its input load depended on the stored bit, which favoured the last decision. Fix: two equal inverters between the StrongARM and a NOR latch, so both nodes see the same load whatever is stored.
 
 Word-line settling to the read level is slower than its target
-    Cause: the driver's interlock costs four gate stages before the transmission gate opens, and at the read level both devices of the gate sit near threshold. With a real row of cells as load, the ``wordline`` bench gives 1.35 ns at tt and 2.5 ns at ss, -40 C, against a target of 0.5 ns. Not fixed yet. The read still meets its rows, but this delay is what sets the bit-line signal at ss.
+    Cause: the driver's interlock cost four gate stages before the transmission gate opened, and at the read level both devices of the gate sat near threshold, so the far end took 2.5 ns at ss, -40 C. Fix: RP one stage after PUG, a 12 um NMOS and a MIM on VRD (section Word-line driver), 0.90 ns at ss.
 
+Wide transmission gate flipped a zero at sf, 125 C
+    Cause: the 12 um NMOS dropped 81 mV of charge onto the floating word-line when RN fell, and the undershoot below VRD strengthened every access device of the row. Fix: a dummy NMOS on SELB returns the charge. The row wordline_read_disturb holds 100 mV of margin.
+
+Reference capacitance did not follow the column
+    Cause: the reference was a MIM alone, sized to an estimate of the column, and only the MIM followed the cap corner. Fix: the column's own devices on REF and a MIM for the wire alone, sized from the extraction (section Sense amplifier).
+
+Sense offset over its budget at ff
+    Cause: at ff the latch NMOS's mismatch reached the input undivided, and the sigma was 8.63 mV. Fix: a wider latch NMOS and a longer tail (section Sense amplifier), 7.20 mV.
+
+Bit-line signal under 100 mV on the extraction
+    Cause: once the standby one and the checkerboard were read, the extracted core gave 89 mV at ss, with 10.9 mV of one margin, from the neighbours' coupling and the slow word-line. Fix: the VSS shield between mirrored bit-lines and the faster word-line driver, which gave 102.4 mV at ss. The margin is small, and the lever that is left is a stronger MD with a lower read level (section Read path on the extraction).
+
+Cosimulated sequencer stopped after a second analysis
+    Cause: a trip-point sweep before the transient, meant to set each corner's standby level, left d_cosim's Icarus run finished, and the transient that followed had a sequencer that never moved. Fix: the standby level is one law in VDD below V_M + 120 mV at every corner, and the trip point is measured on a lone cell inside the transient, with the gap printed as a row.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, and a second time later. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it, or the pending key that will.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, a second time later, and the first cut once it had landed. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it, or the pending key that will.
 
 First review
 ------------
@@ -29,7 +29,7 @@ First review
      - high
      - StrongARM kickback lands on one input only and a shared VREF takes 16 kicks.
      - Each sense amplifier holds its own reference node on a kit MIM capacitor matched to the bit-line, sampled from VREF during precharge.
-     - ``sa`` bench (kickback on each input and their difference), run with ``signoff sim`` outside CI since no row uses it; ``read`` prints both sense margins at every corner.
+     - ``sa`` bench (kickback on each input and their difference, rows sense_decisions and sense_offset); ``read`` prints both sense margins at every corner.
    * - R4
      - high
      - A one read over 15 zeros at ff, 1.32 V, 125 C droops while the bit-line floats 6 ns.
@@ -48,13 +48,13 @@ First review
    * - R7
      - medium
      - The functional order never read a word right after writing it, and most reads left DOUT unchanged.
-     - Access order changed so that every read after the first toggles all 16 outputs.
-     - ``func`` at every corner.
+     - Access order changed so that every read after the first toggles all 16 outputs. ``func`` now reads word 0 after word 15 is written, and ``read`` reads word 15 right after each write.
+     - ``func`` and ``read`` at every corner.
    * - R8
      - medium
      - The bit-line signal budget used a nominal cell.
      - Signal target set for a three-sigma weak cell; VRD keeps MA in strong inversion at ss, -40 C.
-     - ``read`` at every corner. Mismatch samples of the read current outside CI are pending (key ``read-mismatch``).
+     - ``read`` at every corner; row read_current_mismatch (50 samples at ss).
    * - R9
      - medium
      - Read energy is specified on the schematic with wire loads, but the bench will run on the extraction once the core is drawn.
@@ -93,3 +93,48 @@ Second review
      - READY's meaning was undefined, so a host could repeat an access or hang after reset.
      - READY is high whenever the next edge can accept a request, idle after reset included; each edge with REQ and READY high starts one access; read data is valid from edge 5 of the read until the next read's edge 4.
      - Sequencer RTL; the host in the ``func`` and ``read`` benches. The self-checking logic bench and reset test are pending (key ``sequencer-bench``).
+
+Review of the first cut
+-----------------------
+
+The landed netlists, benches and notes were read once more against the plan, with one single-cell run at ss, 1.08 V, -40 C, a clean-clone CI run, and short transients of a single cell and an idle macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - ``read`` read word 15 10 ns after writing it, while the written one still sat above VDD. A one that has sat in standby reads from about V_M + 160 mV and pulls the bit-line down when read.
+     - ``read`` now starts words 14 and 15 with checkerboards whose ones sit at 0.48 VDD + 120 mV, under V_M + 120 mV at every corner, and reads them before writing and reading word 15 twice in a row. The smallest signal over every one and zero read is taken, with neighbours reading the opposite value.
+     - Rows bitline_signal and read_standby_one_start; figure ``read.st_one_low_mv`` (lowest ST of a stored one after its read, less V_M); the core's row core_bitline_signal reads the same standby one.
+   * - F2
+     - high
+     - The reference MIM was 25.5 fF against a column of about 29 fF, and only the MIM followed the cap corner, so the StrongARM kick left 20 to 50 mV of bias at the decision.
+     - REF carries the column's own devices (16 access devices and the write driver's output pair) and a MIM for the bit-line wire alone, sized from the extracted core. The read margins are taken where the winning latch node crosses VDD/2.
+     - ``column`` prints ``column_cap_ff`` and ``reference_cap_ff`` at every corner on the extracted core; ``sa`` prints both capacitances and the kick residue at the decision; ``read`` prints both margins at the decision.
+   * - F3
+     - medium
+     - ``read`` never measured the host's error count, and a missing crossing left the previous column's value in place.
+     - The host's count is read on DONE's edge. Every measurement starts from a value that fails, and a missing crossing leaves every figure unprinted.
+     - Row read_errors at 0; rows of ``read`` fail when a figure is missing.
+   * - F4
+     - medium
+     - A written one reached 1.57 V at ss, 1.32 V, close to the 1.65 V that the kit's process specification allows on lv gates, and nothing printed it.
+     - None in the cell. The peak is measured through the real write driver on the extracted core.
+     - Row written_one_peak (at most 1.65 V) at every corner, 1.08 and 1.32 V, bench ``write``.
+   * - F5
+     - medium
+     - ``func`` took 1650 to 2300 s of one thread per corner, and CI's wall time on a 2-core machine would be close to its limit.
+     - KLU, a 100 ps print step, the XSPICE time-step tolerance back at its default, and eight accesses in ``func``.
+     - CPU seconds of every bench in the README; before-and-after figures in the design notes.
+   * - F6
+     - medium
+     - An idle macro draws about 5.5 uA at ff, 1.32 V, 125 C, of which the cells are 1.3 uA.
+     - A whole-macro standby bench that prints the array's and the periphery's current apart. Its reduction is later work.
+     - ``standby`` at every corner, a printed figure.

@@ -65,15 +65,18 @@ The tests, as CI runs them (installs packages, builds, runs pytest, then `signof
 
 ## Tools
 
-The project needs the `signoff` command, which judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with XSPICE and the Icarus shim for d_cosim, Icarus Verilog, Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the `signoff` command, which judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with XSPICE and the Icarus shim for d_cosim, Icarus Verilog, KLayout with its Python module (the core's layout and its rule measurements), Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | netlist/ | one block a file, with `generate.py` for the regular levels (row, array, core, macro) |
+| layout/ | the core's KLayout script, its rule measurements and the script of `doc/layout.png` |
 | benches/ | ngspice decks, one per bench of the sign-off configuration |
 | rtl/, tb/ | the sequencer, and the host that the benches cosimulate with it |
 | nelta/ | Python measurement code, tested in tests/ |
-| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| signoff/ | the two configurations (macro and core), the copies of the locked limits, and the pending list |
+| sweeps/ | corners beyond the specification's, for `make crossings` (outside CI) |
+| tests/ | tests of the measurement and layout code, and the planted faults in tests/faults/ |
 | doc/ | design review table and design notes |
