@@ -197,6 +197,7 @@ save v(bl15) v(bl0) v(xsa.ref) v(sae) v(dout)
 let half = const.supply / 2
 
 * one, with the capacitance after the access
+* the waveforms are written for the datasheet's plot
 tran 50p 20n
 meas tran t_sense_one WHEN v(sae)=$&half RISE=1
 meas tran bl_one FIND v(bl15) AT=$&t_sense_one
@@ -207,6 +208,7 @@ meas tran bitline_before FIND v(bl0) AT=16.95n
 meas tran bitline_after FIND v(bl0) AT=19.5n
 meas tran reference_before FIND v(xsa.ref) AT=16.95n
 meas tran reference_after FIND v(xsa.ref) AT=19.5n
+wrdata column_one.txt v(bl15) v(xsa.ref) v(sae)
 
 * zero
 alterparam state=0
@@ -215,6 +217,7 @@ tran 50p 14.5n
 meas tran t_sense_zero WHEN v(sae)=$&half RISE=1
 meas tran bl_zero FIND v(bl15) AT=$&t_sense_zero
 meas tran dout_zero FIND v(dout) AT=13n
+wrdata column_zero.txt v(bl15) v(xsa.ref) v(sae)
 
 let signal_mv = 1e3 * (tran1.bl_one - bl_zero)
 let one_from_vdd_mv = 1e3 * (tran1.bl_one - const.supply)

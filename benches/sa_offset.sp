@@ -110,18 +110,30 @@ repeat 9
   let one = (dout_end gt 0.8*vsup) and (t_sense gt 0)
   let zero = (dout_end lt 0.2*vsup) and (t_sense gt 0)
   let dv = bl_sense - ref_sense
+  let t_sense_ok = t_sense gt 0
+  set sense_text = "$&t_sense_ok"
   set one_text = "$&one"
   set zero_text = "$&zero"
   set dv_text = "$&dv"
   destroy all
 
+  let t_sense_ok = $sense_text
   let one = $one_text
   let zero = $zero_text
   let dv = $dv_text
   echo "step $&step: difference $&difference V, input $&dv V, one $&one, zero $&zero"
+  * With the input within a millivolt of the offset the latch can stay balanced until SAE falls,
+  * since a transient has no noise to tip it. Once the window is down to 10 mV, such an input is
+  * the offset; earlier, or without a sense edge, the search has failed.
   if (one eq 0) and (zero eq 0)
-    echo "offset search failed: no decision at step $&step"
-    let failed = 1
+    if (step lt 3) or (t_sense_ok eq 0)
+      echo "offset search failed: no decision at step $&step"
+      let failed = 1
+      break
+    end
+    echo "balanced at step $&step: the offset is this input"
+    let low_dv = dv - (high - low)/2
+    let high_dv = dv + (high - low)/2
     break
   end
   if one

@@ -177,3 +177,6 @@ Bit-line signal under 100 mV on the extraction
 
 Cosimulated sequencer stopped after a second analysis
     Cause: a trip-point sweep before the transient, meant to set each corner's standby level, left d_cosim's Icarus run finished, and the transient that followed had a sequencer that never moved. Fix: the standby level is one law in VDD below V_M + 120 mV at every corner, and the trip point is measured on a lone cell inside the transient, with the gap printed as a row.
+
+Offset search stopped on a balanced latch
+    Cause: in the first CI run of ``sa_offset``, one of 150 samples (ss, sample 41) brought the input to within 1 mV of the offset at the sixth step, and the latch stayed balanced until SAE fell, since a transient has no noise to tip it. The search counted that as a failed run. Fix: once the window is down to 10 mV, an input that leaves the latch balanced is taken as the offset, with the remaining window as its resolution. The rerun at ss (``signoff sim signoff/sram.toml sa_offset --corner ss --samples 50``) gave a value in every sample and a sigma of 4.74 mV.
