@@ -62,12 +62,14 @@ Corner  Column (fF)       REF (fF)           Difference
 ======  ================  =================  ============
 tt      40.58             40.72              +0.3 %
 ss      40.71             41.86              +2.8 %
-ff      39.63             39.68              +0.1 %
+ff      39.98             39.70              -0.7 %
+fs      40.61             40.75              +0.3 %
+sf      40.82             41.08              +0.6 %
 ======  ================  =================  ============
 
-These are from ``column`` on the extracted core (column 15, an edge column, with its amplifier and write driver) after the bit-line shield was drawn, by a known charge into each floating node. In ``sa``, whose column is sixteen real cells, a precharge, a disabled write driver and 12 fF of wire, the kick residue at the decision is -1.3 mV at tt.
+These are from ``column`` on the extracted core (column 15, an edge column, with its amplifier and write driver), by a known charge into each floating node, in the CI run of commit ac680fb. In ``sa``, whose column is sixteen real cells, a precharge, a disabled write driver and 12 fF of wire, the kick residue at the decision is -1.3 mV at tt.
 
-The offset is found by bisection in ``sa_offset``: seven halvings of a 80 mV window with ``alterparam`` and ``reset`` in one mismatch sample, then a check of either end that the search ran into. With the first sizes its sigma over 50 samples was 8.63 mV at ff, over the 8 mV budget, because at ff the latch NMOS's mismatch reaches the input undivided. The latch NMOS went from 2.0/0.4 to 3.0/0.4 um, the tail from 0.6/0.13 to 0.6/0.2 um, and the set and clear inverters to twice minimum to keep SAE to DOUT at 0.788 ns at ss. The sigma is now 5.22, 4.70 and 7.20 mV at tt, ss and ff (50 samples each, row sense_offset).
+The offset is found by bisection in ``sa_offset``: seven halvings of a 80 mV window with ``alterparam`` and ``reset`` in one mismatch sample, then a check of either end that the search ran into. With the first sizes its sigma over 50 samples was 8.63 mV at ff, over the 8 mV budget, because at ff the latch NMOS's mismatch reaches the input undivided. The latch NMOS went from 2.0/0.4 to 3.0/0.4 um, the tail from 0.6/0.13 to 0.6/0.2 um, and the set and clear inverters to twice minimum to keep SAE to DOUT at 0.788 ns at ss. The sigma is now 5.32, 4.74 and 7.30 mV at tt, ss and ff (50 samples each, row sense_offset, in the CI run of commit ac680fb).
 
 Core layout
 -----------

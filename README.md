@@ -24,19 +24,19 @@ nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the 
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (the core is not drawn yet), from one run of `signoff run signoff/sram.toml` on the tree of commit 862a09d, 2026-12-24, which ended SIGNOFF OPEN. `.ci/run` on a fresh clone of commit 1d146f5, with an empty HOME, gave the same figures. The worst corner of each row is given. The model has not been built, so no figure comes from it yet.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit ac680fb with an empty HOME, 2026-12-25, which ended SIGNOFF OPEN for sram (only pending rows open) and SIGNOFF PASS for sram_core. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The model has not been built, so no figure comes from it yet.
 
 | Row of the specification | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
-| Checkerboard and inverse, nearest and farthest words, typical | 0 bits | 0 bits | tt | schematic | met |
-| The same at every corner | 0 bits | 0 bits | all five corners | schematic | met |
-| Read access, word-line edge to valid data | at most 6 ns | 4.15 ns | ss | schematic | met |
-| Bit-line signal at sense enable | at least 100 mV | 147 mV | ss | schematic | met |
-| Hold margin in standby | at least 120 mV | 161 mV | ss, -40 C, 1.08 V | schematic | met |
-| Hold margin, mean minus three sigma, 50 samples | at least 60 mV | 146 mV | fs, -40 C | schematic | met |
+| Checkerboard and inverse, nearest and farthest words, typical | 0 bits | 0 bits | tt | extracted | met |
+| The same at every corner | 0 bits | 0 bits | all five corners | extracted | met |
+| Read access, word-line edge to valid data | at most 6 ns | 4.22 ns | sf | extracted | met |
+| Bit-line signal at sense enable | at least 100 mV | 102.4 mV | ss | extracted | met |
+| Hold margin in standby | at least 120 mV | 161.0 mV | ss, -40 C, 1.08 V | schematic | met |
+| Hold margin, mean minus three sigma, 50 samples | at least 60 mV | 145.8 mV | fs, -40 C | schematic | met |
 | Standby leakage against the 6T cell | at most 75 % | 68.9 % | ff, 1.32 V, 125 C | schematic | met |
 | Standby leakage, stretch | at most 55 % | 68.9 % | ff, 1.32 V, 125 C | schematic | missed (stretch, gates nothing) |
-| Read energy per 16-bit access | at most 5 pJ | 2.42 pJ | tt | schematic | met |
+| Read energy per 16-bit access | at most 5 pJ | 3.11 pJ | tt | extracted | met |
 | Model's bit-line signal against the transistors | at most 15 % | none | | | pending: no model yet |
 | Sequencer bench, reset test, flow slack and violations | 0 / 0 ns | none | | | pending: not built yet |
 
@@ -44,20 +44,38 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Worst at | Netlist |
 |---|---|---|---|---|
-| A one under back-to-back zero writes to its column (bit-line high 4 ns in 16) | at least 120 mV | 135 mV | ss, -40 C, 1.08 V | schematic |
-| Hold margin, mean minus three sigma, 50 samples, 1.32 V | at least 60 mV | 136 mV | ss, -40 C | schematic |
-| Written zero: V_M less the level MA alone reaches, mean minus three sigma | at least 0 mV | 29 mV | fs, -40 C, 1.08 V | schematic |
+| Bit-line signal of word 15, column 15, on the core alone (sram_core) | at least 100 mV | 118.9 mV | ss | extracted |
+| Wrong DOUT bits over the read bench's six reads | at most 0 | 0 | all five corners | extracted |
+| Standby level of the read bench's ones below V_M + 120 mV | at least 0 mV | 15.3 mV | ff | extracted |
+| Peak ST of a written one | at most 1.65 V | 1.474 V | fs, 1.32 V | extracted |
+| A one under back-to-back zero writes to its column | at least 120 mV | 135.2 mV | ss, -40 C, 1.08 V | schematic |
+| Hold margin, mean minus three sigma, 50 samples, 1.32 V | at least 60 mV | 136.1 mV | ss, -40 C | schematic |
+| Written zero: V_M less the level MA alone reaches, mean minus three sigma | at least 0 mV | 29.4 mV | fs, -40 C, 1.08 V | schematic |
 | Written zero in every one of 50 samples, 13 ns after the pulse | at most 108 mV | 0.00002 mV | fs, -40 C, 1.08 V | schematic |
+| Read current, mean minus three sigma, 50 samples | at least 1.7 uA | 7.23 uA | ss, 1.08 V, -40 C | schematic |
+| Read disturb in every one of 50 samples | at least 100 mV | 335.8 mV | sf, 1.08 V, 125 C | schematic |
+| Sense offset sigma, 50 samples | at most 8 mV | 7.30 mV | ff | schematic |
+| Sense decisions 40 to 50 mV either side of the reference | 0 wrong | 0 | all five corners | schematic |
+| Word-line at the far end within 10 mV of VRD | at most 1 ns | 0.896 ns | ss | schematic |
+| Word-line back at VDD after WLE falls | at most 2 ns | 0.846 ns | ss | schematic |
+| Dip of an unselected word-line | at most 50 mV | 3.3 mV | ff | schematic |
+| Read disturb through the word-line driver's release | at least 100 mV | 197.2 mV | sf | schematic |
+| Bit-line fall of a write | at most 2 ns | 0.376 ns | ss | schematic |
+| Leakage of a disabled write driver | at most 100 nA | 7.1 nA | ff | schematic |
 
-The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at sense time. In the same run the smallest were 41 mV for a one (ff) and 60 mV for a zero (ss).
+The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at the latch decision. In the same run the smallest were 22.9 mV for a one (ff) and 56.0 mV for a zero (ss). The idle macro draws 7159 nA at ff, 1.32 V, 125 C (1831 nA in the array, 5328 nA in the periphery) and 42.0 nA at tt, from `signoff sim signoff/sram.toml standby` at each corner on the extracted core. CI runs no row on that bench, so it is a figure only.
 
-The whole-macro benches are the long ones. In that run `func` took 1653 s of one thread at tt (1580 to 1804 s over the five corners) and `read` 601 s, against a plan of 15 minutes. The spec check of the whole run took 1804 s on 8 cores, and the whole of `.ci/run` took 1763 s.
+The whole of `.ci/run` took 2112 s of wall time on 8 cores and 13853 s of CPU (229 min 51 s user and 62 s system, summed over every process that it waited for). Other work ran on the machine at the same time, so the wall time is longer than on an idle machine. `func` took 913 to 1028 s per corner in that run, while on an idle machine it took 701 s at tt and 685 s at ss (design notes, section Simulation time).
 
 ## Commands
 
 The whole macro at typical (the checkerboard test on every transistor, with the sequencer cosimulated):
 
-    make cosim && signoff sim signoff/sram.toml func --corner tt
+    make cosim layout && signoff sim signoff/sram.toml func --corner tt
+
+The crossings beyond the specification's corners, outside CI (results in the design notes):
+
+    make crossings
 
 The tests, as CI runs them (installs packages, builds, runs pytest, then `signoff run` on every configuration and prints the pending list):
 
