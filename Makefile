@@ -53,3 +53,29 @@ crossings: cosim layout
 	xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $$0 $$1 --corner $$2 --samples 0 \
 		--out build/crossings/$$1.$$2 > build/crossings/$$1.$$2.log 2>&1 || echo "crossing $$1 at $$2: missed or failed"'
 	grep -h "^row" build/crossings/*.log
+
+# sequencer bench and reset test in Icarus
+.PHONY: seq
+seq:
+	sh tb/seq_bench.sh
+
+# sequencer through the stock flow, and its picture in doc/
+.PHONY: flow flow-png
+
+flow:
+	sh flow/run.sh
+
+flow-png: flow
+	$(KLAYOUT) -zz -r flow/png.py
+
+# datasheet plots from their own runs: the column at ss on the extracted core, the model at ss and fs
+PLOTS = build/plots
+
+.PHONY: plots
+plots: layout
+	signoff sim signoff/sram_core.toml column --corner ss --out $(PLOTS)/column
+	python3 doc/plots/bitline.py $(PLOTS)/column/spec/column/ss doc/plots/bitline_ss.png ss
+	signoff sim signoff/sram.toml model --corner ss --out $(PLOTS)/model_ss
+	signoff sim signoff/sram.toml model --corner fs --out $(PLOTS)/model_fs
+	python3 doc/plots/retention.py doc/plots/hold_margin.png doc/plots/retention_failure.png \
+		ss $(PLOTS)/model_ss/spec/model/ss/model_yield.csv fs $(PLOTS)/model_fs/spec/model/fs/model_yield.csv

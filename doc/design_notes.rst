@@ -114,6 +114,79 @@ fs_high     ``func``: 0 wrong bits (607 s of one thread)
 
 The offsets are the nominal amplifier's systematic offset, since the crossings run without mismatch. The narrowest case is the word-line's settling at ss_cap_min, 0.906 ns against the project's 1.0 ns, and the column's 118.9 mV at ss, which the best-case passives barely move (118.90 against 118.94 mV): the extracted wire is plain capacitance, which the kit's passive corner does not scale, and the junctions follow the transistors' corner.
 
+Model of the read and retention
+-------------------------------
+
+``nelta/model.py`` predicts the bit-line signal, the sense margin, the access time and the hold margin with its retention yield. The command bench ``model`` (``nelta/model_bench.py``) runs short block decks at the corner in hand, evaluates the model from them and, in the same run, reads word 15 of column 15 through the extracted core on transistors. No parameter of the model is taken from that transistor read.
+
+A zero's bit-line is discharged by the cell's read current I(dV), which falls as the bit-line drops because MA's source follows it down. Between two points of the simulated table the current is exponential in the drop, so each step follows dV = s ln(1 + I t / (C s)). The read window is the 4 ns from WLE to SAE less the word-line's settling within 10 mV of VRD, and the zero starts from the charge that its own nodes take when the word-line opens. A one's bit-line loses the word-line's charge through MA (Q_wl / C), the charge it shares with the storage node, C_st (V_BL - V_ST) / (C + C_st) from the read bench's standby start of 0.48 VDD + 120 mV, and the column's leakage over the 6 ns float. The weak cell carries the read current less three sigmas, with sigma^2 the sum of the current's changes when each device's threshold moves by one sigma. The offset sigma is sqrt(2 sum (k_i sigma_i)^2) over the input pair and both latch pairs, where k_i is the offset that the amplifier shows with one device moved by three sigma. The sense margin is half the weak cell's signal less three offset sigmas, since the reference sits between the levels. The access time is the word-line's settling after its edge, the time until the weak cell reaches six offset sigmas, and the SAE to DOUT delay at three sigmas of input, from t = t_10 - tau ln(V / 10 mV).
+
+Mismatch samples cannot be drawn inside one command run, because its header carries the corner's models without mismatch. The sigmas therefore come from the threshold coefficients of the kit's MOS models (3.9 mV um for the lv NMOS, 2.2 for the lv PMOS, 7.0 for the hv NMOS) and the simulated sensitivities, so mobility and W/L mismatch are left out.
+
+============================  ==========================================================  =====================
+Parameter                     Block run                                                   Netlist
+============================  ==========================================================  =====================
+I(dV), its sigma, C_st,       ``model_cell``: zero read with STB held at VDD, charge      schematic cell
+Q_wl, zero's charge           drawn from a bit-line held at VDD
+C, I_leak, precharge step     ``model_column``: column 15 floating, 4 fC in 2 ns          extracted core
+settling and edge             ``model_wordline``: one driver on a row of cells            schematic
+offset referrals, delays      ``model_sa``: bisection, one device moved by three sigma    schematic
+hold balance                  ``model_hold``: forced-ST sweeps, each threshold +-1 sigma  schematic cell
+============================  ==========================================================  =====================
+
+The transistor read and the model agree within 4.1 % (model against extracted transistors, from ``signoff sim signoff/sram.toml model`` at each corner, the same deterministic run that CI makes):
+
+======  ============  =================  ======  ===========  ===========  ========
+Corner  Model (mV)    Extracted (mV)     Error   Margin (mV)  Access (ns)  CPU (s)
+======  ============  =================  ======  ===========  ===========  ========
+tt      175.9         177.8              1.0 %   68.4         1.01         183
+ss      106.1         107.2              1.1 %   35.2         1.74         212
+ff      256.9         267.9              4.1 %   104.7        0.75         162
+fs      128.7         129.2              0.4 %   45.9         1.22         209
+sf      243.5         251.7              3.3 %   102.3        1.09         170
+======  ============  =================  ======  ===========  ===========  ========
+
+The offset sigma from the model is 5.74, 5.07 and 7.20 mV at tt, ss and ff, against 5.32, 4.74 and 7.30 mV over 50 samples (row sense_offset).
+
+The model's one falls 7 to 16 mV further than the extracted one and its zero 4 to 8 mV further, because the schematic cell draws about a quarter more charge when its word-line falls than the extracted cell does. Most of this cancels in the signal. The model's access time is the sense-limited time. The macro fires SAE at a fixed edge, so its access time is set by the sequencer (``read``, 4.12 to 4.22 ns).
+
+The hold margin's sigma from the equations is low against the 50-sample rows at fs (model against schematic samples, ``signoff sim signoff/sram.toml hold --corner fs --samples 50``): 12.3 against 16.4 mV at -40 C, 12.4 against 15.3 mV at 125 C, and 9.95 against 15.2 mV at -40 C and 1.32 V. Mean less three sigma is 156.5 against 145.8 mV, 481.3 against 471.5 mV and 171.5 against 156.9 mV. The model leaves out the mobility and W/L mismatch, which we expect to move MN's trip point most at its 0.15 x 0.13 um size, though that was not simulated apart.
+
+Retention yield is simulated at -40, -30, -20, -10, 0, 15, 27, 50, 85 and 125 C and interpolated (PCHIP) on a 5 C grid in between. The yield table is in the datasheet.
+
+The model counts no read current before the word-line settles, so it is pessimistic for a slow word-line. With the planted fault (``tests/faults/wordline_gate_narrow.patch``, at ss) it gives -42 mV against the transistors' 75 mV, and both model_agreement and model_margin fail.
+
+Sequencer bench
+---------------
+
+``seq`` runs the sequencer in Icarus against a behavioural model of the macro (``tb/sram_macro_model.sv``). The model writes DIN into the addressed word while WLE and WRE are high with precharge off. It drives DOUT with the read word only from the fall of SAE until SAE next rises, and gives unknowns for a word written with precharge on, or for a read whose word-line has pulled the bit-lines for less than two periods when SAE rises. The bench issues 600 accesses from a fixed seed. The first 16 write every word back to back, and the rest are random reads and writes, most of them back to back. While the sequencer is busy, REQ is held high, dropped or toggled, and the other inputs change every cycle. Sixteen accesses are cut by a reset, one after each edge of a read and of a write.
+
+A reference of the access sequence gives the level of PCH_B, WLE, RDE, WRE, SAE and READY after every edge. Every change of these controls must fall on the edge and in the direction that the reference gives, and their levels are compared a quarter period after each edge and just after reset. A and DIN may move only at edge 0 or in reset. The orderings of the access sequence are checked again from the controls' own edge times. DOUT is compared with a reference copy of the memory at every falling clock edge from edge 5 of a read to edge 4 of the next, and the model's words are compared with the copy at the end. A word whose write was cut by reset while its word-line was open is left out until it is written again.
+
+The reset test keeps RST_N high for two cycles, so that all 26 output bits start unknown, and then resets for three cycles. It counts the output bits that are still unknown just after release and after each of the next four edges, with REQ low and the data inputs unknown.
+
+The clean run makes 40760 checks with no failure and leaves no unknown output (``sh tb/seq_bench.sh``). With SAE raised at edge 3 (``tests/faults/seq_sae_early.patch``) the bench counts 5486 failures. Removing the reset of the edge counter alone is not seen, because READY is reset and the next request reloads the counter.
+
+A reset in the middle of a write drops WLE, WRE and PCH_B and sets A to 0 at once. In the analog macro this can overlap precharge with a word-line that has not yet returned to VDD, and the word being written is lost. The model sees all controls of one edge together and does not show this race, so the bench treats the interrupted word as unknown.
+
+Sequencer layout
+----------------
+
+The sequencer goes through the kit's stock OpenROAD flow with sg13g2_stdcell (``sh flow/run.sh``, or ``make flow``). The die is 140 by 140 um with a core of 100 by 100 um and a placement density of 0.60. The flow repairs timing at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners together, with 50 ps of setup and hold margin, on a 2.0 ns clock with a 5 % derate, early and late, on cell and net delays. Port delays count from the mean clock arrival at the registers, because the processor shares the balanced clock tree, so timing is repaired again once the tree is built. Both sides drive the interface from registers. Inputs are valid within 0.8 ns of the edge, and every control reaches the macro within 0.8 ns, which keeps the access events in order. Clock-tree leaves are clustered by eight to respect the Liberty fanout limit, and only fill cells are placed, because the decap cells break M1.b. The kit's extraction rules have one RC model, so both corners are timed on the same parasitics, with the net derate on top.
+
+With inputs allowed up to half the period, the decode of REQ into the enables of the 20 address and data registers missed setup by 107 ps at the slow corner, and the flow's repair could not recover it. That is why the interface is registered on both sides.
+
+The routed layout is timed in OpenSTA once with each Liberty file, on the flow's extracted parasitics (``sh flow/run.sh``, 2026-12-25):
+
+=====================================================  ==============  ======
+Figure                                                 Value           Corner
+=====================================================  ==============  ======
+Worst setup slack (REQ to the A[2] register)           0.108 ns        slow
+Worst hold slack (DIN[2] register to its port)         0.165 ns        fast
+Router DRC, antenna, slew, capacitance, fanout         0               both
+Standard cells, fill aside                             158, 2859 um2
+=====================================================  ==============  ======
+
 Simulation time
 ---------------
 
@@ -182,3 +255,6 @@ Cosimulated sequencer stopped after a second analysis
 
 Offset search stopped on a balanced latch
     Cause: in the first CI run of ``sa_offset``, one of 150 samples (ss, sample 41) brought the input to within 1 mV of the offset at the sixth step, and the latch stayed balanced until SAE fell, since a transient has no noise to tip it. The search counted that as a failed run. Fix: once the window is down to 10 mV, an input that leaves the latch balanced is taken as the offset, with the remaining window as its resolution. The rerun at ss (``signoff sim signoff/sram.toml sa_offset --corner ss --samples 50``) gave a value in every sample and a sigma of 4.74 mV.
+
+Sequencer missed setup at the slow corner
+    Cause: with the processor's inputs allowed up to half the period after the clock edge, the decode of REQ into the enables of the 20 address and data registers missed setup by 107 ps at 1.08 V, 125 C, and the flow's repair could not recover it. Fix: the interface is registered on both sides, with inputs valid within 0.8 ns of the edge (section Sequencer layout), which gives 0.108 ns of slack.

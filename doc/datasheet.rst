@@ -1,0 +1,233 @@
+nelta-cache 16 x 16 SRAM macro
+==============================
+
+nelta-cache is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2, for the L1 data cache of a small embedded processor. Its cell has four transistors and no load. A stored one is held by the leakage of the cell's access PMOS against that of its hv NMOS driver, so the array draws less standby current than a 6T array of the same lv devices when hot. A read takes 4.2 ns from the word-line edge to valid data at the worst corner, and every bit is held from 1.08 to 1.32 V and from -40 to 125 C.
+
+The macro contains the 16 x 16 array with its precharge row (sram_core, drawn), a 4-to-16 NAND decoder, a three-level word-line driver per row, an inverter write driver and a StrongARM sense amplifier per column, and buffers on every control input. A synthesised sequencer runs each access in eight cycles of a 500 MHz clock.
+
+Every figure below says where it comes from: the extracted layout (the drawn core with the periphery's schematics), the schematic, or the model, with the run that made it.
+
+Ports
+-----
+
+Macro (sram_macro):
+
+==========  =========  ===========================================================================
+Port        Direction  Function
+==========  =========  ===========================================================================
+A[3:0]      in         word address, decoded while WLE is high
+DIN[15:0]   in         write data, driven onto the bit-lines while WRE is high
+DOUT[15:0]  out        read data, held from the fall of SAE until the next SAE
+PCH_B       in         precharge, active low: bit-lines at VDD while low
+WLE         in         word-line enable
+RDE         in         read: the selected word-line goes to VRD
+WRE         in         write: the selected word-line goes to VSS and the write drivers drive
+SAE         in         sense enable, the amplifiers decide on its rise
+VRD         in         read level of the word-line, VDD - 0.65 V
+VREF        in         sense reference, VDD - 0.1 V
+VDD, VSS    supply     1.08 to 1.32 V
+==========  =========  ===========================================================================
+
+Sequencer (sram_seq):
+
+==========================  ==========  ================================================================
+Port                        Direction   Function
+==========================  ==========  ================================================================
+CLK                         in          500 MHz clock, rising edges
+RST_N                       in          asynchronous reset, active low, to be released in step with CLK
+REQ                         in          request, taken on a rising edge while READY is high
+WE                          in          write when high, read when low
+ADDR[3:0]                   in          address
+WDATA[15:0]                 in          write data
+READY                       out         high while the next rising edge can take a request
+A[3:0], DIN[15:0]           out         address and write data to the macro, changed only at edge 0
+PCH_B, WLE, RDE, WRE, SAE   out         the macro's controls
+==========================  ==========  ================================================================
+
+VRD and VREF each follow one law in VDD and come from the system through a source impedance of at most 1.5 kOhm (VRD) and 2 kOhm (VREF), the values of every bench. The macro holds 7.8 pF of MIM capacitance on VRD, which returns the word-line's charge when a row opens.
+
+Access sequence
+---------------
+
+An access takes eight clock edges, 2 ns apart, from edge 0, the edge that takes the request. While the macro is idle, PCH_B is low and every word-line sits at VDD. The processor's inputs must be valid within 0.8 ns of a clock edge, and the sequencer's outputs are valid within 0.8 ns of it.
+
+::
+
+    read
+    edge         0    1    2    3    4    5    6    7    0
+    PCH_B   __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________
+    RDE     __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+    WLE     _______________/‾‾‾‾‾‾‾‾‾\________________________
+    WL      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_VRD_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    SAE     _________________________/‾‾‾‾\___________________
+    DOUT    =previous read===========XXXXX=read word==========
+    READY   ‾‾‾‾‾\__________________________________/‾‾‾‾\____
+
+    write
+    edge         0    1    2    3    4    5    6    7    0
+    PCH_B   __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________
+    WRE     __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________
+    WLE     _______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________
+    WL      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_VSS__________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+    READY   ‾‾‾‾‾\__________________________________/‾‾‾‾\____
+
+The address and write data are latched at edge 0. Precharge is released at edge 1, before any word-line leaves VDD, and the word-line opens at edge 2. A read fires the sense amplifiers at edge 4, two periods after the word-line, and DOUT is valid from edge 5 until edge 4 of the next read. A write holds the word-line at VSS from edge 2 to edge 5 and its drivers until edge 6. READY rises at edge 7, so a request held high starts the next access on the following edge. A reset in the middle of a write may leave the word being written undefined.
+
+Operating conditions
+--------------------
+
+=====================  ===============================  =======================================
+Condition              Range                            Note
+=====================  ===============================  =======================================
+VDD                    1.08 to 1.32 V
+Temperature            -40 to 125 C
+VRD                    VDD - 0.65 V                     source impedance at most 1.5 kOhm
+VREF                   VDD - 0.1 V                      source impedance at most 2 kOhm
+Clock                  500 MHz                          eight cycles an access
+=====================  ===============================  =======================================
+
+The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V, 125 C, fast passives), fs (fast NMOS, slow PMOS, 1.08 V, -40 C) and sf (slow NMOS, fast PMOS, 1.08 V, 125 C).
+
+Characteristics
+---------------
+
+Unless a row says otherwise, the figures come from one run of ``.ci/run`` on commit ac680fb, 2026-12-25 (CI run A below). "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
+
+Read
+~~~~
+
+======================================  =======  =======  =======  =======  =======  ==========  =========
+Figure                                  tt       ss       ff       fs       sf       Limit       Netlist
+======================================  =======  =======  =======  =======  =======  ==========  =========
+Read access, WL edge to DOUT (ns)       4.13     4.21     4.14     4.12     4.22     at most 6   extracted
+Bit-line signal at SAE (mV)             171.8    102.4    261.6    124.6    245.1    at least    extracted
+                                                                                     100
+Sense margin of a one (mV)              27.3     33.5     22.9     35.4     34.3                 extracted
+Sense margin of a zero (mV)             109.8    56.0     189.9    68.8     153.1                extracted
+Bit-line signal, core alone (mV)        189.9    118.9    282.8    140.1    268.7    at least    extracted
+                                                                                     100
+Read energy per 16-bit access (pJ)      3.11     2.37     4.34     2.45     2.66     at most 5   extracted
+                                                                                     (tt)
+Column capacitance (fF)                 40.58    40.71    39.98    40.61    40.82                extracted
+Word-line settling to VRD (ns)          0.53     0.90     0.39     0.62     0.64     at most 1   schematic
+Sense offset sigma, 50 samples (mV)     5.32     4.74     7.30                       at most 8   schematic
+Read current, 3 sigma weak (uA)                  7.23                                at least    schematic
+                                                                                     1.7
+======================================  =======  =======  =======  =======  =======  ==========  =========
+
+The sense margins are the distance of each bit-line from its amplifier's sampled reference at the latch decision, in the read bench, which reads a one that starts at its standby level next to neighbours reading zeros. The core-alone signal reads the farthest cell of the farthest column through a 2 kOhm word-line source (``column``, on signoff/sram_core.toml). The bit-line of the worst corner is plotted below (``make plots``, extracted).
+
+.. image:: plots/bitline_ss.png
+
+Write and disturb
+~~~~~~~~~~~~~~~~~
+
+==================================================  ==================  ================  =========
+Figure                                              Worst               Limit             Netlist
+==================================================  ==================  ================  =========
+Peak ST of a written one                            1.474 V (fs, 1.32)  at most 1.65 V    extracted
+Bit-line fall of a write                            0.376 ns (ss)       at most 2 ns      schematic
+Written zero, V_M less MA's level, mean - 3 sigma   29.4 mV (fs)        at least 0        schematic
+Read disturb, every one of 50 samples               335.8 mV (sf)       at least 100 mV   schematic
+Read disturb through the driver's release           197.2 mV (sf)       at least 100 mV   schematic
+==================================================  ==================  ================  =========
+
+Retention
+~~~~~~~~~
+
+===================================================  =============  ====================  ===============  =========
+Figure                                               Worst          At                    Limit            Netlist
+===================================================  =============  ====================  ===============  =========
+Hold margin                                          161.0 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
+Hold margin, mean - 3 sigma, 50 samples              145.8 mV       fs, 1.08 V, -40 C     at least 60 mV   schematic
+Hold margin, mean - 3 sigma, 50 samples, 1.32 V      136.1 mV       ss, 1.32 V, -40 C     at least 60 mV   schematic
+A one under back-to-back zero writes to its column   135.2 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
+===================================================  =============  ====================  ===============  =========
+
+The hold margin is each storage node's distance from the inverter's trip point in standby. It is smallest cold, where the access device's leakage barely beats the inverter NMOS's gate current. The model gives the margin's mean and sigma over temperature, and from them the retention yield.
+
+Retention of a stored one over temperature at 1.08 V (model, from ``make plots``: ``signoff sim signoff/sram.toml model`` at ss and fs). The margin's mean and sigma were simulated at the temperatures marked "sim." and interpolated at the others. A macro fails when any of its 256 bits has less margin than the limit.
+
+=======  ======  ==============  ===============  ====================  ===========================
+Corner   T (C)   Mean (mV)       Sigma (mV)       Bit below 0 mV        Macros with every bit
+                                                                        above 120 mV
+=======  ======  ==============  ===============  ====================  ===========================
+ss       -40     160.7 (sim.)    12.4             1.5e-38               0.872
+ss       -35     175.5 (int.)    13.3             7.2e-40               0.9959
+ss       -30     196.8 (sim.)    14.7             6.3e-41               0.99998
+ss       -20     264.1 (sim.)    19.6             8.6e-42               1 - 2e-11
+ss       0       451.1 (sim.)    15.1             below 1e-100          1
+ss       125     503.6 (sim.)    14.6             below 1e-100          1
+fs       -40     193.6 (sim.)    12.3             9.9e-56               0.9999997
+fs       -30     238.6 (sim.)    15.5             4.6e-54               1 - 2e-12
+fs       0       482.8 (sim.)    16.9             below 1e-100          1
+fs       125     555.9 (sim.)    14.4             below 1e-100          1
+=======  ======  ==============  ===============  ====================  ===========================
+
+No bit is expected to lose its data at any corner or temperature. At ss, 1.08 V, -40 C about one macro in eight has a bit whose margin falls below 120 mV under mismatch, while the specification's 120 mV limit applies to the nominal cell (161.0 mV there) and its 60 mV limit to the mean less three sigma (145.8 mV at fs). The model's hold sigma is 20 to 35 % below that of the 50-sample runs, because it leaves out mobility and W/L mismatch (design notes, section Model of the read and retention), so these yields are optimistic by about that much in sigma.
+
+.. image:: plots/hold_margin.png
+
+.. image:: plots/retention_failure.png
+
+Standby
+~~~~~~~
+
+===================================================  ===========  ===================  ===========  =========
+Figure                                               Value        At                   Limit        Netlist
+===================================================  ===========  ===================  ===========  =========
+Cell leakage against a 6T cell of the same devices   68.9 %       ff, 1.32 V, 125 C    at most 75   schematic
+Idle macro                                           7159 nA      ff, 1.32 V, 125 C                 extracted
+of which the array                                   1831 nA      ff, 1.32 V, 125 C                 extracted
+of which the periphery                               5328 nA      ff, 1.32 V, 125 C                 extracted
+Idle macro                                           42.0 nA      tt                                extracted
+===================================================  ===========  ===================  ===========  =========
+
+The cell leakage misses the stretch goal of 55 %. The idle macro's figures come from ``signoff sim signoff/sram.toml standby`` at each corner (a settled 10 us transient), which CI does not run. Most of the idle current is in the periphery: 2913 nA in the word-line drivers, 1289 nA in the sense amplifiers and 713 nA in the control buffers.
+
+Model
+~~~~~
+
+The model (``nelta/model.py``) predicts the bit-line signal from the cell's read current, the column's extracted capacitance and the word-line's settling, each simulated at the corner in hand, and is compared with a transistor read of the extracted core in the same run (``model`` bench, CI run B).
+
+=====================================================  =======  =======  =======  =======  =======  ============
+Figure                                                 tt       ss       ff       fs       sf       Limit
+=====================================================  =======  =======  =======  =======  =======  ============
+Bit-line signal, model (mV)                            175.9    106.1    256.9    128.7    243.5
+Bit-line signal, extracted transistors (mV)            177.8    107.2    267.9    129.2    251.7
+Difference (%)                                         1.0      1.1      4.1      0.4      3.3      at most 15
+Signal of a three-sigma weak cell, model (mV)          171.3    100.8    252.7    123.9    239.6
+Sense margin: half that less 3 offset sigmas (mV)      68.4     35.2     104.7    45.9     102.3    at least 10
+Sense-limited access time, model (ns)                  1.01     1.74     0.75     1.22     1.09
+=====================================================  =======  =======  =======  =======  =======  ============
+
+The sense-limited access time is the word-line's settling, the time for a weak cell to reach six offset sigmas, and the latch delay. The sequencer fires SAE two periods after the word-line edge, so the macro's access time is the 4.1 to 4.2 ns of the read table.
+
+Sequencer
+~~~~~~~~~
+
+The sequencer's self-checking bench in Icarus runs 600 accesses around a behavioural model of the macro and makes 40760 checks of the controls' edges, READY and the data, with no failure. After reset no output bit is unknown. The routed sequencer has a worst setup slack of 0.108 ns (slow corner, 1.08 V, 125 C) and a worst hold slack of 0.165 ns (fast corner, 1.32 V, -40 C) with a 5 % derate, and no routing, antenna, slew, capacitance or fanout violation (``seq`` and ``flow`` benches, CI run B).
+
+Area and layout
+---------------
+
+The drawn core (array and precharge row) is 44.32 x 71.94 um, 3188 um2, with a cell of 2.32 x 4.24 um (``make layout``). It passes the kit's DRC and LVS, and its extraction gives every bit-line 13.7 to 13.8 fF of wiring. The periphery is not drawn. Its largest part is the 7.8 pF MIM on VRD, 5184 um2. The sequencer, routed with sg13g2_stdcell, uses 158 cells and 2859 um2 in a 100 x 100 um core (``sh flow/run.sh``).
+
+.. image:: layout.png
+
+The core, from ``make layout-png``. Bit-lines run vertically on Metal2 and word-lines horizontally on Metal1.
+
+.. image:: sequencer_layout.png
+
+The routed sequencer, from ``make flow-png``.
+
+Runs
+----
+
+============  ===================================================================================
+Run           What
+============  ===================================================================================
+CI run A      ``.ci/run`` on a fresh clone of commit ac680fb with an empty HOME, 2026-12-25
+CI run B      ``.ci/run`` on a fresh clone of commit CIB with an empty HOME, 2026-12-25
+make plots    ``make plots`` on the tree of CI run B: the column at ss and the model at ss and fs
+============  ===================================================================================

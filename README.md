@@ -73,6 +73,19 @@ The whole macro at typical (the checkerboard test on every transistor, with the 
 
     make cosim layout && signoff sim signoff/sram.toml func --corner tt
 
+The sequencer's bench and reset test in Icarus, and the sequencer through the kit's stock OpenROAD flow:
+
+    make seq
+    make flow
+
+The model against a transistor read of the extracted core, at one corner:
+
+    signoff sim signoff/sram.toml model --corner ss
+
+The datasheet's plots (the column at ss and the model at ss and fs, each from its own run):
+
+    make plots
+
 The crossings beyond the specification's corners, outside CI (results in the design notes):
 
     make crossings
@@ -83,7 +96,7 @@ The tests, as CI runs them (installs packages, builds, runs pytest, then `signof
 
 ## Tools
 
-The project needs the `signoff` command, which judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with XSPICE and the Icarus shim for d_cosim, Icarus Verilog, KLayout with its Python module (the core's layout and its rule measurements), Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+The project needs the `signoff` command, which judges every figure against the locked limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. It also needs ngspice 45 with XSPICE and the Icarus shim for d_cosim, Icarus Verilog, KLayout with its Python module (the core's layout and its rule measurements), OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (the sequencer's flow), Python 3 with numpy, scipy, matplotlib (plots only) and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -92,9 +105,10 @@ The project needs the `signoff` command, which judges every figure against the l
 | netlist/ | one block a file, with `generate.py` for the regular levels (row, array, core, macro) |
 | layout/ | the core's KLayout script, its rule measurements and the script of `doc/layout.png` |
 | benches/ | ngspice decks, one per bench of the sign-off configuration |
-| rtl/, tb/ | the sequencer, and the host that the benches cosimulate with it |
-| nelta/ | Python measurement code, tested in tests/ |
+| rtl/, tb/ | the sequencer, the host that the benches cosimulate with it, and the sequencer's Icarus bench and reset test |
+| flow/ | the sequencer's stock-flow script, configuration and constraints |
+| nelta/ | Python measurement code and the model, tested in tests/ |
 | signoff/ | the two configurations (macro and core), the copies of the locked limits, and the pending list |
 | sweeps/ | corners beyond the specification's, for `make crossings` (outside CI) |
 | tests/ | tests of the measurement and layout code, and the planted faults in tests/faults/ |
-| doc/ | design review table and design notes |
+| doc/ | datasheet, design review table and design notes, with the plots and their scripts in doc/plots/ |
