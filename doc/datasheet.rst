@@ -91,7 +91,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V,
 Characteristics
 ---------------
 
-Unless a row says otherwise, the figures come from one run of ``.ci/run`` on commit ac680fb, 2026-12-25 (CI run A below). "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
+Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit 0e9497d, 2026-12-25 (CI run B below). CI run A, on commit ac680fb with the same circuits and benches, gave the same figures. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
 
 Read
 ~~~~
@@ -228,6 +228,6 @@ Runs
 Run           What
 ============  ===================================================================================
 CI run A      ``.ci/run`` on a fresh clone of commit ac680fb with an empty HOME, 2026-12-25
-CI run B      ``.ci/run`` on a fresh clone of commit CIB with an empty HOME, 2026-12-25
-make plots    ``make plots`` on the tree of CI run B: the column at ss and the model at ss and fs
+CI run B      ``.ci/run`` on a fresh clone of commit 0e9497d with an empty HOME, 2026-12-25
+make plots    ``make plots`` on the working tree just before commit 82ee4ef, with the circuits, benches and model of CI run B
 ============  ===================================================================================

@@ -134,16 +134,16 @@ offset referrals, delays      ``model_sa``: bisection, one device moved by three
 hold balance                  ``model_hold``: forced-ST sweeps, each threshold +-1 sigma  schematic cell
 ============================  ==========================================================  =====================
 
-The transistor read and the model agree within 4.1 % (model against extracted transistors, from ``signoff sim signoff/sram.toml model`` at each corner, the same deterministic run that CI makes):
+The transistor read and the model agree within 4.1 % (model against extracted transistors, from the CI run of commit 0e9497d, whose figures equal those of ``signoff sim signoff/sram.toml model`` at each corner):
 
 ======  ============  =================  ======  ===========  ===========  ========
 Corner  Model (mV)    Extracted (mV)     Error   Margin (mV)  Access (ns)  CPU (s)
 ======  ============  =================  ======  ===========  ===========  ========
-tt      175.9         177.8              1.0 %   68.4         1.01         183
-ss      106.1         107.2              1.1 %   35.2         1.74         212
-ff      256.9         267.9              4.1 %   104.7        0.75         162
-fs      128.7         129.2              0.4 %   45.9         1.22         209
-sf      243.5         251.7              3.3 %   102.3        1.09         170
+tt      175.9         177.8              1.0 %   68.4         1.01         174
+ss      106.1         107.2              1.1 %   35.2         1.74         205
+ff      256.9         267.9              4.1 %   104.7        0.75         158
+fs      128.7         129.2              0.4 %   45.9         1.22         193
+sf      243.5         251.7              3.3 %   102.3        1.09         181
 ======  ============  =================  ======  ===========  ===========  ========
 
 The offset sigma from the model is 5.74, 5.07 and 7.20 mV at tt, ss and ff, against 5.32, 4.74 and 7.30 mV over 50 samples (row sense_offset).

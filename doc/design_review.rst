@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, a second time later, and the first cut once it had landed. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it, or the pending key that will.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, a second time later, and the first cut once it had landed. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it.
 
 First review
 ------------
@@ -24,7 +24,7 @@ First review
      - high
      - Read disturb is worst at sf, 1.08 V, 125 C, and a written one is hardest at fs, 1.32 V, -40 C.
      - sf corner at 1.08 V; the written one at fs, 1.32 V, -40 C run as a crossing.
-     - ``cell`` (disturb_margin_mv, written_one) at every corner and both supplies; ``func`` at sf. The crossing run of ``func`` is pending (key ``crossings``).
+     - ``cell`` (disturb_margin_mv, written_one) at every corner and both supplies; ``func`` at sf. ``func`` at fs, 1.32 V, -40 C in ``make crossings`` (0 errors, design notes, section Crossings of the ranges).
    * - R3
      - high
      - StrongARM kickback lands on one input only and a shared VREF takes 16 kicks.
@@ -92,7 +92,7 @@ Second review
      - medium
      - READY's meaning was undefined, so a host could repeat an access or hang after reset.
      - READY is high whenever the next edge can accept a request, idle after reset included; each edge with REQ and READY high starts one access; read data is valid from edge 5 of the read until the next read's edge 4.
-     - Sequencer RTL; the host in the ``func`` and ``read`` benches. The self-checking logic bench and reset test are pending (key ``sequencer-bench``).
+     - Sequencer RTL; the host in the ``func`` and ``read`` benches. The ``seq`` bench checks every control edge and the reset (rows sequencer_bench and sequencer_reset).
 
 Review of the first cut
 -----------------------

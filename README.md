@@ -24,7 +24,7 @@ nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit ac680fb with an empty HOME, 2026-12-25, which ended SIGNOFF OPEN for sram (only pending rows open) and SIGNOFF PASS for sram_core. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The model has not been built, so no figure comes from it yet.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 0e9497d with an empty HOME, 2026-12-25, which ended SIGNOFF PASS for both configurations, sram and sram_core. An earlier run on commit ac680fb, before the model, the sequencer's bench and the flow were added, gave the same figures for every row that both ran. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row of the specification | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -37,13 +37,18 @@ Every figure below comes from one run of `.ci/run` on a fresh clone of commit ac
 | Standby leakage against the 6T cell | at most 75 % | 68.9 % | ff, 1.32 V, 125 C | schematic | met |
 | Standby leakage, stretch | at most 55 % | 68.9 % | ff, 1.32 V, 125 C | schematic | missed (stretch, gates nothing) |
 | Read energy per 16-bit access | at most 5 pJ | 3.11 pJ | tt | extracted | met |
-| Model's bit-line signal against the transistors | at most 15 % | none | | | pending: no model yet |
-| Sequencer bench, reset test, flow slack and violations | 0 / 0 ns | none | | | pending: not built yet |
+| Model's bit-line signal against the transistors | at most 15 % | 4.1 % | ff | model against extracted | met |
+| Sequencer bench failures | 0 | 0 (40760 checks) | | RTL | met |
+| Unknown outputs after reset | 0 | 0 | | RTL | met |
+| Setup slack of the routed sequencer, 5 % derate | at least 0 ns | 0.108 ns | slow corner | routed | met |
+| Hold slack of the routed sequencer, 5 % derate | at least 0 ns | 0.165 ns | fast corner | routed | met |
+| Routing and rule violations of the routed sequencer | 0 | 0 | | routed | met |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Worst at | Netlist |
 |---|---|---|---|---|
+| Model's sense margin: half a three-sigma weak cell's signal less three offset sigmas | at least 10 mV | 35.2 mV | ss | model |
 | Bit-line signal of word 15, column 15, on the core alone (sram_core) | at least 100 mV | 118.9 mV | ss | extracted |
 | Wrong DOUT bits over the read bench's six reads | at most 0 | 0 | all five corners | extracted |
 | Standby level of the read bench's ones below V_M + 120 mV | at least 0 mV | 15.3 mV | ff | extracted |
@@ -65,7 +70,9 @@ Rows of the project's own, from the same run:
 
 The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at the latch decision. In the same run the smallest were 22.9 mV for a one (ff) and 56.0 mV for a zero (ss). The idle macro draws 7159 nA at ff, 1.32 V, 125 C (1831 nA in the array, 5328 nA in the periphery) and 42.0 nA at tt, from `signoff sim signoff/sram.toml standby` at each corner on the extracted core. CI runs no row on that bench, so it is a figure only.
 
-The whole of `.ci/run` took 2112 s of wall time on 8 cores and 13853 s of CPU (229 min 51 s user and 62 s system, summed over every process that it waited for). Other work ran on the machine at the same time, so the wall time is longer than on an idle machine. `func` took 913 to 1028 s per corner in that run, while on an idle machine it took 701 s at tt and 685 s at ss (design notes, section Simulation time).
+The whole of `.ci/run` took 2397 s of wall time on 8 cores and 15341 s of CPU (254 min 3 s user and 98 s system, summed over every process that it waited for), with no other work on the machine. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable and a missing substrate tie) were each caught in that run.
+
+`signoff run --release` ran once on each configuration in the same clone after that CI run, 2026-12-25. sram_core ended SIGNOFF PASS and sram ended SIGNOFF PASS, with the same figures. The stretch row was printed as missed, and stretch rows gate nothing. In that run `func` took 818 to 953 s of wall time per corner with eight runs sharing the eight cores. A lone run on an idle machine took 701 s at tt (design notes, section Simulation time).
 
 ## Commands
 
