@@ -68,7 +68,7 @@ def traffic_level(voltage, current_high, current_low, high_share=TRAFFIC_HIGH_SH
 def read_sweep(path):
     """Forced voltage, current into the node and STB of a wrdata sweep file."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] < 4 or len(data) < 3:
+    if data.shape[1] != 4 or len(data) < 3:
         raise ValueError(f"{path} holds no sweep of current and STB")
     return data[:, 0], data[:, 1], data[:, 3]
 

@@ -129,14 +129,6 @@ def check_log(log):
         raise BenchError(f"'{failure[0].strip()}' in {log}")
 
 
-def sweep(path):
-    """Forced voltage, current and second vector of a wrdata file of two vectors."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 4 or len(data) < 3:
-        raise BenchError(f"{path} holds no sweep of two vectors")
-    return data[:, 0], data[:, 1], data[:, 3]
-
-
 # block figures
 
 def nearest(points, level):
@@ -150,7 +142,7 @@ def hold_at(folder, temperature, supply):
     Each change is the move of the balance point or trip point between the sweeps at plus and minus
     one sigma, which keeps the strongly nonlinear trip point of MN's 28 mV sigma in hand.
     """
-    voltage, current, stb = sweep(folder / f"hold_{temperature}_nominal")
+    voltage, current, stb = hold.read_sweep(folder / f"hold_{temperature}_nominal")
     points = hold.stable_points(voltage, current)
     trip = model.crossing(voltage, stb - voltage)
     high, low = points[-1], points[0]
@@ -161,7 +153,8 @@ def hold_at(folder, temperature, supply):
     for device in CELL_DEVICES:
         moved = {}
         for sign in (1, -1):
-            shifted_voltage, shifted_current, shifted_stb = sweep(folder / f"hold_{temperature}_{device}_{sign}")
+            shifted = folder / f"hold_{temperature}_{device}_{sign}"
+            shifted_voltage, shifted_current, shifted_stb = hold.read_sweep(shifted)
             if not np.allclose(shifted_voltage, voltage):
                 raise BenchError(f"the sweeps of {device} at {temperature} C do not share their voltages")
             shifted_points = hold.stable_points(voltage, shifted_current)
@@ -185,7 +178,7 @@ def hold_at(folder, temperature, supply):
 
 def read_current(folder, supply, printed):
     """Read current against the bit-line's drop, and the current's sigma at VDD."""
-    level, current, _ = sweep(folder / "read_sweep")
+    level, current, _ = hold.read_sweep(folder / "read_sweep")
     drops = supply - level
     currents = -current
     nominal = runlog.need(printed, "read_nominal")[0]

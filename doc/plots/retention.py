@@ -21,6 +21,16 @@ def load(path):
     return table
 
 
+def finish(figure, axis, output, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def margin_plot(tables, output):
     figure, axis = plt.subplots(figsize=(5.0, 3.0), dpi=100)
     for corner, table in tables.items():
@@ -32,13 +42,8 @@ def margin_plot(tables, output):
         axis.plot(temp[simulated], table["mean_one_mv"][simulated], "o", color=line.get_color(), markersize=3)
     axis.axhline(120, color="grey", linewidth=0.8)
     axis.text(temp[0], 125, "120 mV", color="grey", fontsize=7)
-    axis.set_xlabel("temperature (C), dots simulated")
-    axis.set_ylabel("hold margin (mV)")
-    axis.set_title("Hold margin of a stored one, model", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axis, output, "temperature (C), dots simulated", "hold margin (mV)",
+           "Hold margin of a stored one, model")
 
 
 def failure_plot(tables, output):
@@ -50,13 +55,7 @@ def failure_plot(tables, output):
         axis.semilogy(temp, np.maximum(table["fail_bit_0mv"], floor), "--", color=line.get_color(),
                       label=f"margin under 0 mV, {corner}")
     axis.set_ylim(1e-80, 1)
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("probability per bit")
-    axis.set_title("Retention failure per bit, model", fontsize=9)
-    axis.legend(fontsize=7)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axis, output, "temperature (C)", "probability per bit", "Retention failure per bit, model")
 
 
 if __name__ == "__main__":
