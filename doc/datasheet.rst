@@ -144,6 +144,8 @@ Hold margin, mean - 3 sigma, 50 samples, 1.32 V      136.1 mV       ss, 1.32 V, 
 A one under back-to-back zero writes to its column   135.2 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
 ===================================================  =============  ====================  ===============  =========
 
+At tt, 1.32 V, -40 C three of 50 mismatch samples lost their one in the hold bench's 50 ms transient, although their DC balance keeps it 229 mV or more above the trip point. This case is open (design notes, section Failures met).
+
 The hold margin is each storage node's distance from the inverter's trip point in standby. It is smallest cold, where the access device's leakage barely beats the inverter NMOS's gate current. The model gives the margin's mean and sigma over temperature, and from them the retention yield.
 
 Retention of a stored one over temperature at 1.08 V (model, from ``make plots``: ``signoff sim signoff/sram.toml model`` at ss and fs). The margin's mean and sigma were simulated at the temperatures marked "sim." and interpolated at the others. A macro fails when any of its 256 bits has less margin than the limit.

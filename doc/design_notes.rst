@@ -258,3 +258,6 @@ Offset search stopped on a balanced latch
 
 Sequencer missed setup at the slow corner
     Cause: with the processor's inputs allowed up to half the period after the clock edge, the decode of REQ into the enables of the 20 address and data registers missed setup by 107 ps at 1.08 V, 125 C, and the flow's repair could not recover it. Fix: the interface is registered on both sides, with inputs valid within 0.8 ns of the edge (section Sequencer layout), which gives 0.108 ns of slack.
+
+A one lost under mismatch at tt, 1.32 V, -40 C (open)
+    Cause: not found yet. ``signoff sim signoff/sram.toml hold --corner tt`` runs the project row hold_mismatch_high_supply at tt as well, outside its corners at the time. Three of 50 samples (9, 28 and 32) ended the 50 ms transient with the one at VSS, while the DC current balance of the same samples keeps the one at about 950 mV, 229 mV or more above the trip point. Either the one is really lost, which the DC balance would then have to miss, or the transient drifts on restoring currents of femtoamperes, below the simulator's default absolute current tolerance of 1 pA. Fix: none yet. The row now holds tt as well, so CI prints the miss, and it stands in the pending list.
