@@ -33,7 +33,9 @@ RFORCE FORCE xbare.st 1e18
 .ic v(xwzero.st)={vdd} v(xwzero.stb)=0 v(xwone.st)=0 v(xwone.stb)={vdd} v(xbare.st)={vdd} v(xread.st)=0 v(xread.stb)={vdd}
 
 .control
-tran 5p 20n 0 20p uic
+* The transient starts from an operating point with the written levels held, not from 'uic':
+* under 'uic' the supply steps from 0 V in the first step and the latch may settle either way.
+tran 5p 20n 0 20p
 meas tran zero_level FIND v(xbare.st) AT=7n
 meas tran written_zero FIND v(xwzero.st) AT=20n
 meas tran written_one FIND v(xwone.st) AT=20n

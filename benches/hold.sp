@@ -27,7 +27,9 @@ RFZERO FZERO xzero.st 1e18
 echo "supply = $&supply"
 
 * settled transient from the written levels
-tran 10u 50m 0 1m uic
+* The transient starts from an operating point with the written levels held, not from 'uic':
+* under 'uic' the supply steps from 0 V in the first step and the latch may settle either way.
+tran 10u 50m 0 1m
 meas tran st_one_tran FIND v(xone.st) AT=50m
 meas tran stb_one_tran FIND v(xone.stb) AT=50m
 meas tran st_zero_tran FIND v(xzero.st) AT=50m

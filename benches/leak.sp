@@ -18,7 +18,9 @@ Xrefzero RZERO RZERO 0 RZERO 0 sram_cell6t
 .ic v(xrefone.q)={vdd} v(xrefone.qb)=0 v(xrefzero.q)=0 v(xrefzero.qb)={vdd}
 
 .control
-tran 1u 2m 0 20u uic
+* The transient starts from an operating point with the written levels held, not from 'uic':
+* under 'uic' the supply steps from 0 V in the first step and the latch may settle either way.
+tran 1u 2m 0 20u
 meas tran i_one AVG i(VONE) from=1.8m to=2m
 meas tran i_zero AVG i(VZERO) from=1.8m to=2m
 meas tran i_ref_one AVG i(VREFONE) from=1.8m to=2m

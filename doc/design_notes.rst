@@ -259,5 +259,5 @@ Offset search stopped on a balanced latch
 Sequencer missed setup at the slow corner
     Cause: with the processor's inputs allowed up to half the period after the clock edge, the decode of REQ into the enables of the 20 address and data registers missed setup by 107 ps at 1.08 V, 125 C, and the flow's repair could not recover it. Fix: the interface is registered on both sides, with inputs valid within 0.8 ns of the edge (section Sequencer layout), which gives 0.108 ns of slack.
 
-A one lost under mismatch at tt, 1.32 V, -40 C (open)
-    Cause: not found yet. ``signoff sim signoff/sram.toml hold --corner tt`` runs the project row hold_mismatch_high_supply at tt as well, outside its corners at the time. Three of 50 samples (9, 28 and 32) ended the 50 ms transient with the one at VSS, while the DC current balance of the same samples keeps the one at about 950 mV, 229 mV or more above the trip point. Either the one is really lost, which the DC balance would then have to miss, or the transient drifts on restoring currents of femtoamperes, below the simulator's default absolute current tolerance of 1 pA. Fix: none yet. The row now holds tt as well, so CI prints the miss, and it stands in the pending list.
+A one lost under mismatch at tt, 1.32 V, -40 C
+    Cause: the hold bench's transient started under ``uic``, so the supply and the parked word-line and bit-line stepped from 0 V in the first time step, and the solver settled each latch wherever its Newton iteration landed. Three of 50 samples (9, 28 and 32) ended the 50 ms transient with the one at VSS (margin -1871 mV, row figure -1388.9 mV), while the DC current balance kept each of them at about 950 mV. A copy of sample 9's deck, run outside signoff with the kit's model set-up, showed ST at 0.2 mV at the first time point (100 ns) and nothing after. Fix: the transient starts from an operating point with the written levels held by ``.ic``, and the supply is up from the start. Sample 9 then settles at 952 mV, and at tt every sample's transient level is within 0.3 mV of its DC level; the row gives 205.7 mV at tt (``signoff sim signoff/sram.toml hold --corner tt``). The cell and leakage benches started the same way and now start the same way as the hold bench; at tt their figures moved by at most 0.22 mV, and the leakage ratio not at all. The row keeps tt.

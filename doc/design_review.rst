@@ -86,7 +86,7 @@ Second review
    * - S3
      - high
      - The locked hold mismatch row runs at 1.08 V only, while a cold one is hardest at 1.32 V.
-     - Project row at ss and fs, 1.32 V, -40 C.
+     - Project row at tt, ss and fs, 1.32 V, -40 C. At tt the hold bench once lost three samples' one because its transient started with the supply at 0 V; it now starts from an operating point (design notes, section Failures met).
      - Project row hold_mismatch_high_supply, 50 samples, mean minus three sigma at least 60 mV.
    * - S4
      - medium
