@@ -91,7 +91,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V,
 Characteristics
 ---------------
 
-Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit 0e9497d, 2026-12-25 (CI run B below). CI run A, on commit ac680fb with the same circuits and benches, gave the same figures. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
+Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit 5d9bc2a, 2026-12-25 (CI run C below). CI runs A and B gave the same figures for every row that they shared, to the digits printed here. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
 
 Read
 ~~~~
@@ -144,7 +144,7 @@ Hold margin, mean - 3 sigma, 50 samples, 1.32 V      136.1 mV       ss, 1.32 V, 
 A one under back-to-back zero writes to its column   135.2 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
 ===================================================  =============  ====================  ===============  =========
 
-At tt, 1.32 V, -40 C three of 50 mismatch samples lost their one in the hold bench's 50 ms transient, although their DC balance keeps it 229 mV or more above the trip point. This case is open (design notes, section Failures met).
+The 1.32 V mismatch row runs at tt, ss and fs; it gives 205.7 mV at tt and 156.9 mV at fs. Each one is also held for 50 ms in a transient from its written level, which settles within 2.1 mV of the DC balance in every hold run of CI run C (design notes, section Failures met).
 
 The hold margin is each storage node's distance from the inverter's trip point in standby. It is smallest cold, where the access device's leakage barely beats the inverter NMOS's gate current. The model gives the margin's mean and sigma over temperature, and from them the retention yield.
 
@@ -190,7 +190,7 @@ The cell leakage misses the stretch goal of 55 %. The idle macro's figures come 
 Model
 ~~~~~
 
-The model (``nelta/model.py``) predicts the bit-line signal from the cell's read current, the column's extracted capacitance and the word-line's settling, each simulated at the corner in hand, and is compared with a transistor read of the extracted core in the same run (``model`` bench, CI run B).
+The model (``nelta/model.py``) predicts the bit-line signal from the cell's read current, the column's extracted capacitance and the word-line's settling, each simulated at the corner in hand, and is compared with a transistor read of the extracted core in the same run (``model`` bench, CI run C).
 
 =====================================================  =======  =======  =======  =======  =======  ============
 Figure                                                 tt       ss       ff       fs       sf       Limit
@@ -208,7 +208,7 @@ The sense-limited access time is the word-line's settling, the time for a weak c
 Sequencer
 ~~~~~~~~~
 
-The sequencer's self-checking bench in Icarus runs 600 accesses around a behavioural model of the macro and makes 40760 checks of the controls' edges, READY and the data, with no failure. After reset no output bit is unknown. The routed sequencer has a worst setup slack of 0.108 ns (slow corner, 1.08 V, 125 C) and a worst hold slack of 0.165 ns (fast corner, 1.32 V, -40 C) with a 5 % derate, and no routing, antenna, slew, capacitance or fanout violation (``seq`` and ``flow`` benches, CI run B).
+The sequencer's self-checking bench in Icarus runs 600 accesses around a behavioural model of the macro and makes 40760 checks of the controls' edges, READY and the data, with no failure. After reset no output bit is unknown. The routed sequencer has a worst setup slack of 0.108 ns (slow corner, 1.08 V, 125 C) and a worst hold slack of 0.165 ns (fast corner, 1.32 V, -40 C) with a 5 % derate, and no routing, antenna, slew, capacitance or fanout violation (``seq`` and ``flow`` benches, CI run C).
 
 Area and layout
 ---------------
@@ -231,5 +231,6 @@ Run           What
 ============  ===================================================================================
 CI run A      ``.ci/run`` on a fresh clone of commit ac680fb with an empty HOME, 2026-12-25
 CI run B      ``.ci/run`` on a fresh clone of commit 0e9497d with an empty HOME, 2026-12-25
+CI run C      ``.ci/run`` on a fresh clone of commit 5d9bc2a with an empty HOME, 2026-12-25
 make plots    ``make plots`` on the working tree just before commit 82ee4ef, with the circuits, benches and model of CI run B
 ============  ===================================================================================

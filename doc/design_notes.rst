@@ -100,7 +100,7 @@ Standby current of the whole macro
 Crossings of the ranges
 -----------------------
 
-``make crossings`` runs each block's shortest bench once, without mismatch, at four corners beyond the specification's five (``sweeps/crossings.toml`` and ``sweeps/core_crossings.toml``): ss (1.08 V, -40 C), ff_low (ff, 1.08 V, 125 C), ss_cap_min (ss transistors with the best-case passives, 1.08 V, -40 C) and ff_cap_max (ff transistors with the worst-case passives, 1.32 V, 125 C). ``func`` ran once at fs_high (fs, 1.32 V, -40 C), where the written one rises highest. The core is the extraction, the other blocks their schematics. A row with its own supplies and temperatures (hold, write) keeps them and takes only the corner's process and passives. The figures below are from one run of ``make crossings`` on the tree of this section, 2026-12-25. Every row was met, so no case is listed.
+``make crossings`` runs each block's shortest bench once, without mismatch, at four corners beyond the specification's five (``sweeps/crossings.toml`` and ``sweeps/core_crossings.toml``): ss (1.08 V, -40 C), ff_low (ff, 1.08 V, 125 C), ss_cap_min (ss transistors with the best-case passives, 1.08 V, -40 C) and ff_cap_max (ff transistors with the worst-case passives, 1.32 V, 125 C). ``func`` ran once at fs_high (fs, 1.32 V, -40 C), where the written one rises highest. The core is the extraction, the other blocks their schematics. A row with its own supplies and temperatures (hold, write) keeps them and takes only the corner's process and passives. The figures below are from one run of ``make crossings`` on the tree of this section, 2026-12-25. Every row was met, so no case is listed. The hold and cell benches still started their transients under ``uic`` then (section Failures met), and the crossings have not been run again since.
 
 ==========  ==========================================================================================
 Corner      Figures (row or printed figure: worst value)
@@ -260,4 +260,4 @@ Sequencer missed setup at the slow corner
     Cause: with the processor's inputs allowed up to half the period after the clock edge, the decode of REQ into the enables of the 20 address and data registers missed setup by 107 ps at 1.08 V, 125 C, and the flow's repair could not recover it. Fix: the interface is registered on both sides, with inputs valid within 0.8 ns of the edge (section Sequencer layout), which gives 0.108 ns of slack.
 
 A one lost under mismatch at tt, 1.32 V, -40 C
-    Cause: the hold bench's transient started under ``uic``, so the supply and the parked word-line and bit-line stepped from 0 V in the first time step, and the solver settled each latch wherever its Newton iteration landed. Three of 50 samples (9, 28 and 32) ended the 50 ms transient with the one at VSS (margin -1871 mV, row figure -1388.9 mV), while the DC current balance kept each of them at about 950 mV. A copy of sample 9's deck, run outside signoff with the kit's model set-up, showed ST at 0.2 mV at the first time point (100 ns) and nothing after. Fix: the transient starts from an operating point with the written levels held by ``.ic``, and the supply is up from the start. Sample 9 then settles at 952 mV, and at tt every sample's transient level is within 0.3 mV of its DC level; the row gives 205.7 mV at tt (``signoff sim signoff/sram.toml hold --corner tt``). The cell and leakage benches started the same way and now start the same way as the hold bench; at tt their figures moved by at most 0.22 mV, and the leakage ratio not at all. The row keeps tt.
+    Cause: the hold bench's transient started under ``uic``, so the supply and the parked word-line and bit-line stepped from 0 V in the first time step, and the solver settled each latch wherever its Newton iteration landed. Three of 50 samples (9, 28 and 32) ended the 50 ms transient with the one at VSS (margin -1871 mV, row figure -1388.9 mV), while the DC current balance kept each of them at about 950 mV. A copy of sample 9's deck, run outside signoff with the kit's model set-up, showed ST at 0.2 mV at the first time point (100 ns) and nothing after. Fix: the transient starts from an operating point with the written levels held by ``.ic``, and the supply is up from the start. Sample 9 then settles at 952 mV, and at tt every sample's transient level is within 0.3 mV of its DC level; the row gives 205.7 mV at tt (``signoff sim signoff/sram.toml hold --corner tt``). The cell and leakage benches started the same way and now start the same way as the hold bench; at tt their figures moved by at most 0.22 mV, and the leakage ratio not at all. The row keeps tt. In the CI run of commit 5d9bc2a every hold run's transient level is within 2.1 mV of its DC level. The crossings above were made with the old start and have not been run again.

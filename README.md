@@ -24,7 +24,7 @@ nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 0e9497d with an empty HOME, 2026-12-25, which ended SIGNOFF PASS for both configurations, sram and sram_core. An earlier run on commit ac680fb, before the model, the sequencer's bench and the flow were added, gave the same figures for every row that both ran. A last run on commit 905c66e also holds the project row hold_mismatch_high_supply at tt. It gave the same figures for every other row and ended SIGNOFF OPEN for sram (only that row, on the pending list) and SIGNOFF PASS for sram_core, in 2623 s of wall time and 17058 s of summed CPU. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5d9bc2a with an empty HOME, 2026-12-25, which ended SIGNOFF PASS for both configurations, sram and sram_core. Two earlier runs, on commit ac680fb (before the model, the sequencer's bench and the flow were added) and on commit 0e9497d (before the hold, cell and leakage benches started their transients from an operating point), gave the same figures for every row that they shared, to the digits printed here. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row of the specification | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -54,8 +54,7 @@ Rows of the project's own, from the same run:
 | Standby level of the read bench's ones below V_M + 120 mV | at least 0 mV | 15.3 mV | ff | extracted |
 | Peak ST of a written one | at most 1.65 V | 1.474 V | fs, 1.32 V | extracted |
 | A one under back-to-back zero writes to its column | at least 120 mV | 135.2 mV | ss, -40 C, 1.08 V | schematic |
-| Hold margin, mean minus three sigma, 50 samples, 1.32 V, ss and fs | at least 60 mV | 136.1 mV | ss, -40 C | schematic |
-| The same at tt (run of 905c66e) | at least 60 mV | -1388.9 mV, three of 50 samples lose their one in the transient | tt, -40 C | schematic, open and pending |
+| Hold margin, mean minus three sigma, 50 samples, 1.32 V, tt, ss and fs | at least 60 mV | 136.1 mV (tt: 205.7 mV) | ss, -40 C | schematic |
 | Written zero: V_M less the level MA alone reaches, mean minus three sigma | at least 0 mV | 29.4 mV | fs, -40 C, 1.08 V | schematic |
 | Written zero in every one of 50 samples, 13 ns after the pulse | at most 108 mV | 0.00002 mV | fs, -40 C, 1.08 V | schematic |
 | Read current, mean minus three sigma, 50 samples | at least 1.7 uA | 7.23 uA | ss, 1.08 V, -40 C | schematic |
@@ -71,9 +70,9 @@ Rows of the project's own, from the same run:
 
 The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at the latch decision. In the same run the smallest were 22.9 mV for a one (ff) and 56.0 mV for a zero (ss). The idle macro draws 7159 nA at ff, 1.32 V, 125 C (1831 nA in the array, 5328 nA in the periphery) and 42.0 nA at tt, from `signoff sim signoff/sram.toml standby` at each corner on the extracted core. CI runs no row on that bench, so it is a figure only.
 
-The whole of `.ci/run` took 2397 s of wall time on 8 cores and 15341 s of CPU (254 min 3 s user and 98 s system, summed over every process that it waited for), with no other work on the machine. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable and a missing substrate tie) were each caught in that run.
+The whole of `.ci/run` took 2161 s of wall time on 8 cores and 14065 s of CPU (232 min 58 s user and 87 s system, summed over every process that it waited for), with no other work on the machine. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable and a missing substrate tie) were each caught in that run.
 
-`signoff run --release` ran once on each configuration in the clone of 0e9497d after its CI run, 2026-12-25, before the tt case above was found. sram_core ended SIGNOFF PASS and sram ended SIGNOFF PASS, with the same figures. The stretch row was printed as missed, and stretch rows gate nothing. In that run `func` took 818 to 953 s of wall time per corner with eight runs sharing the eight cores. A lone run on an idle machine took 701 s at tt (design notes, section Simulation time).
+`signoff run --release` ran once on each configuration in the clone of 0e9497d after its CI run, 2026-12-25. sram_core ended SIGNOFF PASS and sram ended SIGNOFF PASS, with the same figures. The stretch row was printed as missed, and stretch rows gate nothing. It has not been run again on 5d9bc2a, whose only circuit-side change is the start of three benches' transients. In the CI run of 5d9bc2a `func` took about 780 to 910 s of wall time per corner (from the times at which each corner's deck was written and its log last written), with other runs sharing the eight cores. A lone run on an idle machine took 701 s at tt (design notes, section Simulation time).
 
 ## Commands
 
