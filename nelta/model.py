@@ -29,6 +29,12 @@ def _positive(**values):
             raise ValueError(f"{name} must be positive, not {value!r}")
 
 
+def _correlation(value):
+    _finite(value)
+    if not -1 <= value <= 1:
+        raise ValueError("a correlation lies between -1 and 1")
+
+
 def threshold_sigma(device, width, length):
     """Threshold sigma of one device: sigma = A / sqrt(W L), W and L in um."""
     if device not in MISMATCH:
@@ -226,8 +232,7 @@ def min_moments(mean_a, sigma_a, mean_b, sigma_b, correlation):
     """
     _finite(mean_a, mean_b)
     _positive(sigma_a=sigma_a, sigma_b=sigma_b)
-    if not -1 <= correlation <= 1:
-        raise ValueError("a correlation lies between -1 and 1")
+    _correlation(correlation)
     spread = math.sqrt(max(sigma_a ** 2 + sigma_b ** 2 - 2 * correlation * sigma_a * sigma_b, 0.0))
     if spread == 0:
         return min(mean_a, mean_b), sigma_a
@@ -244,8 +249,7 @@ def bit_failure(mean_one, sigma_one, mean_zero, sigma_zero, correlation, limit):
     """Probability that a cell's margin in either state is under `limit`: P1 + P0 - P(both)."""
     _finite(mean_one, mean_zero, limit)
     _positive(sigma_one=sigma_one, sigma_zero=sigma_zero)
-    if not -1 <= correlation <= 1:
-        raise ValueError("a correlation lies between -1 and 1")
+    _correlation(correlation)
     one = stats.norm.cdf((limit - mean_one) / sigma_one)
     zero = stats.norm.cdf((limit - mean_zero) / sigma_zero)
     covariance = correlation * sigma_one * sigma_zero

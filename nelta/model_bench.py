@@ -223,6 +223,7 @@ def run(folder, header, netlist, supply, temperature):
     sense_sigma = {device: sense_sigma[SENSE_INSTANCES[device]] for device in SENSE_DEVICES}
     temperatures = sorted(set(HOLD_TEMPERATURES) | {temperature})
     start = one_start(supply)
+    states = cell_states()
 
     common = {"header": header, "netlist": netlist, "root": ROOT}
     cell_shifts = {f"shift_{device}": cell_sigma[device] for device in CELL_DEVICES}
@@ -234,8 +235,8 @@ def run(folder, header, netlist, supply, temperature):
         "model_wordline": common,
         "model_sa": {**common, **sense_shifts,
                      "delay_inputs": " ".join(str(round(1e3 * level)) for level in DELAY_INPUTS)},
-        "model_column": {**common, "one_start": start, "cell_states": cell_states()},
-        "model_read": {**common, "one_start": start, "cell_states": cell_states()},
+        "model_column": {**common, "one_start": start, "cell_states": states},
+        "model_read": {**common, "one_start": start, "cell_states": states},
     }
     printed, seconds = {}, {}
     for name, values in decks.items():
@@ -285,14 +286,15 @@ def run(folder, header, netlist, supply, temperature):
     # A word-line that settles after SAE leaves no read window.
     window = max(SENSE_WINDOW - settle, 0.0)
     zero_level = zero_drop(window, 1.0)
+    zero_weak = zero_drop(window, weak)
     one_level = one_drop(FLOAT_TIME)
     signal_model = model.signal(zero_level, one_level)
-    signal_weak = model.signal(zero_drop(window, weak), one_level)
+    signal_weak = model.signal(zero_weak, one_level)
     margin = model.sense_margin(signal_weak, offset)
     # REF samples VREF and takes the same kick from the precharge's release as the bit-line.
     reference_drop = supply - runlog.need(cell, "reference")[0] - (released - supply)
     margin_one = reference_drop - one_level - 3 * offset
-    margin_zero = zero_drop(window, weak) - reference_drop - 3 * offset
+    margin_zero = zero_weak - reference_drop - 3 * offset
     needed = 6 * offset
     time_needed = model.signal_time(
         lambda time: model.signal(zero_drop(time, weak), one_drop(WORDLINE_WAIT + settle + time)),
