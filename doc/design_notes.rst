@@ -211,6 +211,8 @@ the same with ``xtrtol=7``                             687        89.53 mV, 10.9
 
 The figures are the bit-line signal, the one and zero margins, the access time and the read energy. The ss pair ran before the bit-line shield and the new word-line driver. No figure moved by more than 0.2 mV, 7 ps or 0.004 pJ, under a tenth of its margin. The CPU times were taken with other runs on the machine and vary by about a third with its load. On the final design ``func`` took 701 s at tt and 685 s at ss, and ``read`` 686 to 699 s.
 
+A deck of a ``signoff sim`` run can be rerun alone in a copy of its run folder (``run.sp`` and ``cells.spice``), with the kit's ``.spiceinit`` beside it and ``PDK=ihp-sg13g2`` in the environment. The kit's ``.spiceinit`` loads its OSDI models through ``$PDK``, so a shell whose ``PDK`` names another kit runs the deck without them and ngspice stops on the first MOS model.
+
 Failures met
 ------------
 
