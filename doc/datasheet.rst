@@ -232,5 +232,6 @@ Run           What
 CI run A      ``.ci/run`` on a fresh clone of commit ac680fb with an empty HOME, 2026-12-25
 CI run B      ``.ci/run`` on a fresh clone of commit 0e9497d with an empty HOME, 2026-12-25
 CI run C      ``.ci/run`` on a fresh clone of commit 5d9bc2a with an empty HOME, 2026-12-25
+CI run D      ``.ci/run`` on a fresh clone of commit 94aa6da with an empty HOME, 2026-12-25: the same worst figure of every row, and the same read figures at each corner, as CI run C
 make plots    ``make plots`` on the working tree just before commit 82ee4ef, with the circuits, benches and model of CI run B
 ============  ===================================================================================

@@ -24,7 +24,7 @@ nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 5d9bc2a with an empty HOME, 2026-12-25, which ended SIGNOFF PASS for both configurations, sram and sram_core. Two earlier runs, on commit ac680fb (before the model, the sequencer's bench and the flow were added) and on commit 0e9497d (before the hold, cell and leakage benches started their transients from an operating point), gave the same figures for every row that they shared, to the digits printed here. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit 94aa6da with an empty HOME, 2026-12-25, which ended SIGNOFF PASS for both configurations, sram and sram_core. The run of commit 5d9bc2a, whose figures the datasheet gives, and two earlier runs, on commit ac680fb (before the model, the sequencer's bench and the flow were added) and on commit 0e9497d (before the hold, cell and leakage benches started their transients from an operating point), gave the same worst figures for every row that they shared, to the digits printed here. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row of the specification | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
@@ -70,9 +70,9 @@ Rows of the project's own, from the same run:
 
 The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at the latch decision. In the same run the smallest were 22.9 mV for a one (ff) and 56.0 mV for a zero (ss). The idle macro draws 7159 nA at ff, 1.32 V, 125 C (1831 nA in the array, 5328 nA in the periphery) and 42.0 nA at tt, from `signoff sim signoff/sram.toml standby` at each corner on the extracted core. CI runs no row on that bench, so it is a figure only.
 
-The whole of `.ci/run` took 2161 s of wall time on 8 cores and 14065 s of CPU (232 min 58 s user and 87 s system, summed over every process that it waited for), with no other work on the machine. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable and a missing substrate tie) were each caught in that run.
+The whole of `.ci/run` took 1984 s of wall time on 8 cores and 12526 s of CPU (207 min 27 s user and 79 s system, summed over every process that it waited for), with no other work on the machine. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable and a missing substrate tie) were each caught in that run.
 
-`signoff run --release` ran once on each configuration in the clone of 0e9497d after its CI run, 2026-12-25. sram_core ended SIGNOFF PASS and sram ended SIGNOFF PASS, with the same figures. The stretch row was printed as missed, and stretch rows gate nothing. It has not been run again on 5d9bc2a, whose only circuit-side change is the start of three benches' transients. In the CI run of 5d9bc2a `func` took about 780 to 910 s of wall time per corner (from the times at which each corner's deck was written and its log last written), with other runs sharing the eight cores. A lone run on an idle machine took 701 s at tt (design notes, section Simulation time).
+`signoff run --release` ran once on each configuration in the clone of 0e9497d after its CI run, 2026-12-25. sram_core ended SIGNOFF PASS and sram ended SIGNOFF PASS, with the same figures. The stretch row was printed as missed, and stretch rows gate nothing. It has not been run again since; the later commits change the start of three benches' transients and tidy the model's code. In the CI run of 94aa6da `func` took about 650 to 870 s of wall time per corner (from the times at which each corner's deck was written and its log last written), with other runs sharing the eight cores. A lone run on an idle machine took 701 s at tt (design notes, section Simulation time).
 
 ## Commands
 
