@@ -8,7 +8,7 @@ COSIM_SOURCES = rtl/sram_seq.sv tb/sram_host.sv tb/cosim_top.sv
 all: cosim
 
 # Icarus images for d_cosim, one per host program
-cosim: build/cosim/func/cosim_top.vvp build/cosim/read/cosim_top.vvp
+cosim: build/cosim/func/cosim_top.vvp build/cosim/read/cosim_top.vvp build/cosim/sleep/cosim_top.vvp
 
 build/cosim/func/cosim_top.vvp: $(COSIM_SOURCES)
 	mkdir -p $(@D)
@@ -17,6 +17,10 @@ build/cosim/func/cosim_top.vvp: $(COSIM_SOURCES)
 build/cosim/read/cosim_top.vvp: $(COSIM_SOURCES)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s cosim_top -P cosim_top.PROGRAM=1 -o $@ $(COSIM_SOURCES)
+
+build/cosim/sleep/cosim_top.vvp: $(COSIM_SOURCES)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s cosim_top -P cosim_top.PROGRAM=2 -o $@ $(COSIM_SOURCES)
 
 clean:
 	rm -rf build/cosim
@@ -32,6 +36,11 @@ layout:
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/sram_core.py
 	python3 layout/rules.py build/layout/sram_core.gds
 
+# area of the sleep switch and the VRD cut from the kit's device cells, as the datasheet gives it
+.PHONY: switch-area
+switch-area:
+	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/switch_area.py
+
 # picture of the drawn core in doc/
 layout-png: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) $(KLAYOUT) -zz -r layout/png.py
@@ -39,7 +48,7 @@ layout-png: layout
 # Crossings of the specification's ranges, outside CI: each block's shortest bench at slow and cold,
 # fast and hot at low supply, and with the passives' corner against the transistors', and the
 # written one at fs, 1.32 V, -40 C through func. Logs go to build/crossings/, results to the design notes.
-CROSSING_BENCHES = cell hold sa sa_offset wdrv wordline write
+CROSSING_BENCHES = cell hold sa sa_offset wdrv wordline write wake
 CROSSING_CORNERS = ss ff_low ss_cap_min ff_cap_max
 CROSSING_JOBS ?= 6
 

@@ -15,9 +15,9 @@
 .include benches/drive.sp
 
 .save v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
-.tran 100p 142n
+.tran 100p 146n
 * The error bits are read on DONE's edge, so every one of them fails if DONE never rises.
-.meas tran done_level find v(done) at=141n
+.meas tran done_level find v(done) at=145n
 .meas tran done param='done_level > vdd/2'
 .meas tran errors_bit0 find v(errors0) when v(done)='vdd/2' rise=1
 .meas tran errors_bit1 find v(errors1) when v(done)='vdd/2' rise=1

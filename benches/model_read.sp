@@ -9,7 +9,7 @@ VCORE vdd_core 0 {vdd}
 VBENCH vdd_bench 0 {vdd}
 VWL vdd_wl 0 {vdd}
 
-* read level through its source impedance, with the macro's decoupling
+* read level through its source impedance, with the macro's decoupling on the pin side of its cut
 VVRD vrd_source 0 {vrd}
 RVRD vrd_source vrd 1.5k
 XCVRD vrd 0 cparasitic c=10f
@@ -32,8 +32,8 @@ XSRDE rde_in rde_source vdd_bench 0 sg13g2_buf_2
 XSWLE wle_in wle_source vdd_bench 0 sg13g2_buf_2
 XSSAE sae_in sae_source vdd_bench 0 sg13g2_buf_2
 XBPCH pch_in pch_b vdd_core 0 sram_ctlbuf
-XBRDE rde_in rde vdd_wl 0 sram_ctlbuf
-XBWLE wle_in wle vdd_wl 0 sram_ctlbuf
+XBRDE rde_in rde vddp_wl 0 sram_ctlbuf
+XBWLE wle_in wle vddp_wl 0 sram_ctlbuf
 XBSAE sae_in sae vdd_core 0 sram_ctlbuf
 XCPCH pch_b 0 cparasitic c=15f
 XCRDE rde 0 cparasitic c=15f
@@ -42,8 +42,11 @@ XCSAE sae 0 cparasitic c=15f
 XWRE wre vdd_bench 0 sg13g2_tielo
 XDIN din vdd_bench 0 sg13g2_tielo
 
+* the macro's sleep block, awake, for the driver's switched rail and the cut on VRD
+XSLEEP 0 0 iso_int iso_b vrd vrd_int vddp_wl vdd_wl 0 sram_sleep
+
 * word-line 15 from its driver, the other word-lines held at VDD through 2 kOhm
-XDRV row_b wle rde wre vrd wl15 vdd_wl 0 sram_wldrv
+XDRV row_b wle rde wre vrd_int wl15 0 iso_b vddp_wl vdd_wl 0 sram_wldrv
 RWL14 vdd_wl wl14 2k
 RWL13 vdd_wl wl13 2k
 RWL12 vdd_wl wl12 2k
@@ -67,8 +70,8 @@ RVREF vref_source vref 2k
 * core, with the sense amplifier and write driver on column 15
 Xcore wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 pch_b vdd_core 0 sram_core
-Xsa bl15 vref pch_b sae dout vdd_core 0 sram_sa
-Xwdrv din wre bl15 vdd_core 0 sram_wdrv
+Xsa bl15 vref pch_b sae dout 0 vdd_core vdd_core vdd_core 0 sram_sa
+Xwdrv din wre bl15 vdd_core vdd_core vdd_core 0 sram_wdrv
 Xnext dout_b dout vdd_bench 0 sg13g2_inv_1
 
 * cell states: word 15 of column 15 holds state, the rest of its column the other value, all else zero

@@ -22,7 +22,7 @@ Xwire_level level 0 cparasitic c=20f
 
 * column: precharge, a disabled write driver, the bit-line wire and sixteen access devices of stored zeros
 Xpre bl pch_b level sram_precharge
-Xwdrv 0 0 bl vdd 0 sram_wdrv
+Xwdrv 0 0 bl vdd vdd vdd 0 sram_wdrv
 Xwire_bl bl 0 cparasitic c=12f
 Xaccess0 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
 Xaccess1 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
@@ -42,7 +42,7 @@ Xaccess14 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
 Xaccess15 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
 
 * sense amplifier and its load
-Xsa bl vref pch_b sae dout vdd 0 sram_sa
+Xsa bl vref pch_b sae dout 0 vdd vdd vdd 0 sram_sa
 Xnext dout_b dout vdd 0 sg13g2_inv_1
 Xwire_out dout 0 cparasitic c=5f
 

@@ -8,7 +8,7 @@
 VDD vdd 0 {vdd}
 VBENCH vdd_bench 0 {vdd}
 
-* read level through its source impedance, with the macro's decoupling
+* read level through its source impedance, with the macro's decoupling on the pin side of its cut
 VVRD vrd_source 0 {vrd}
 RVRD vrd_source vrd 1.5k
 XCVRD vrd 0 cparasitic c=10f
@@ -25,14 +25,16 @@ VWLE wle_source 0 pwl(0 0 6n 0 6.1n {vdd})
 XROW row_b row_source vdd_bench 0 sg13g2_buf_2
 XSRDE rde_in rde_source vdd_bench 0 sg13g2_buf_2
 XSWLE wle_in wle_source vdd_bench 0 sg13g2_buf_2
-XBRDE rde_in rde vdd 0 sram_ctlbuf
-XBWLE wle_in wle vdd 0 sram_ctlbuf
+XBRDE rde_in rde vddp 0 sram_ctlbuf
+XBWLE wle_in wle vddp 0 sram_ctlbuf
 XCRDE rde 0 cparasitic c=15f
 XCWLE wle 0 cparasitic c=15f
 XWRE wre vdd_bench 0 sg13g2_tielo
 
+* the macro's sleep block, awake, for the driver's switched rail and the cut on VRD, then the
 * driver and its row: the wire in two sections, the cells' bit-lines held at VDD
-XDRV row_b wle rde wre vrd wl vdd 0 sram_wldrv
+XSLEEP 0 0 iso_int iso_b vrd vrd_int vddp vdd 0 sram_sleep
+XDRV row_b wle rde wre vrd_int wl 0 iso_b vddp vdd 0 sram_wldrv
 XCNEAR wl 0 cparasitic c=3.25f
 RWIRE wl wl_far 35
 XCFAR wl_far 0 cparasitic c=3.25f

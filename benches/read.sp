@@ -24,7 +24,7 @@
 .include benches/drive.sp
 
 * trip point of a lone cell, its ST ramped slowly through the run
-VTRIP trip_ramp 0 pwl(0 0 144n {vdd})
+VTRIP trip_ramp 0 pwl(0 0 148n {vdd})
 RTRIP trip_ramp xtrip.st 1
 Xtrip vddm vddm vddm vss sram_cell4t
 
@@ -35,13 +35,14 @@ set xtrtol=7
 setcs project = "$ROOT"
 cd $project
 save v(xmacro.wl0) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.sae_int) i(vddm) v(done) v(xtrip.st) v(xtrip.stb)
+save v(vddm) v(xmacro.vddp) v(xmacro.wre_int)
 save v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl$bit) v(xmacro.xsa{$bit}.ref) v(dout$bit)
   save v(xmacro.xsa{$bit}.lat_bl) v(xmacro.xsa{$bit}.lat_ref)
   save v(xmacro.xcore.xarray_xrow14_xcell{$bit}_st) v(xmacro.xcore.xarray_xrow15_xcell{$bit}_st)
 end
-tran 100p 144n
+tran 100p 148n
 
 let half = const.supply / 2
 let level_wordline = (const.supply + const.read_level) / 2
@@ -53,7 +54,7 @@ meas tran t_done WHEN v(done)=$&half RISE=1
 if t_done lt 0
   let missing = missing + 1
   echo "read: DONE never rose"
-  let t_done = 143e-9
+  let t_done = 147e-9
 end
 let errors = 0
 let weight = 1
@@ -215,6 +216,24 @@ let read_end = ts6 + 8e-9
 let charge_read = 1
 meas tran charge_read INTEG i(vddm) FROM=$&read_start TO=$&read_end
 
+* drop across the supply switch, averaged over the all-zero read and over the first write, each
+* from its edge 0 to the next, and its peak over every access
+let drop = v(vddm) - v(xmacro.vddp)
+let drop_read = -1
+meas tran drop_read AVG drop FROM=$&read_start TO=$&read_end
+let t_write = -1
+meas tran t_write WHEN v(xmacro.wre_int)=$&half RISE=1
+if t_write lt 0
+  let missing = missing + 1
+  echo "read: WRE never rose"
+end
+let write_start = t_write - 2e-9
+let write_end = t_write + 14e-9
+let drop_write = -1
+meas tran drop_write AVG drop FROM=$&write_start TO=$&write_end
+let drop_peak = -1
+meas tran drop_peak MAX drop FROM=$&ts1 TO=$&read_end
+
 * A missing crossing leaves the figures unprinted, so the rows that use them fail.
 if missing gt 0 or vm lt 0 or charge_read gt 0
   echo "read: $&missing crossings missing; no figures"
@@ -234,6 +253,14 @@ else
   echo "energy_pj = $&energy_pj"
   echo "one_start_gap_mv = $&one_start_gap_mv"
   echo "st_one_low_mv = $&st_one_low_mv"
+  let drop_read_mv = 1e3 * drop_read
+  let drop_write_mv = 1e3 * drop_write
+  let drop_mean_mv = 1e3 * max(drop_read, drop_write)
+  let drop_peak_mv = 1e3 * drop_peak
+  echo "drop_read_mv = $&drop_read_mv"
+  echo "drop_write_mv = $&drop_write_mv"
+  echo "drop_mean_mv = $&drop_mean_mv"
+  echo "drop_peak_mv = $&drop_peak_mv"
 end
 .endc
 .end

@@ -41,7 +41,7 @@ Xwire_level level 0 cparasitic c=20f
 * column
 * Sixteen cells store zeros with their word-lines at VDD, the write driver is disabled.
 Xpre bl pch_b level sram_precharge
-Xwdrv 0 0 bl vdd 0 sram_wdrv
+Xwdrv 0 0 bl vdd vdd vdd 0 sram_wdrv
 * bit-line wire, as the column bench measures it on the extracted core
 Xwire_bl bl 0 cparasitic c=12f
 Xcell0 bl vdd vdd 0 sram_cell4t
@@ -72,7 +72,7 @@ Iprobe_bl bl 0 pulse(0 24u 99.69n 20p 20p 480p 1)
 Iprobe_ref xsa.ref 0 pulse(0 24u 99.69n 20p 20p 480p 1)
 
 * sense amplifier and its load
-Xsa bl vref pch_b sae dout vdd_sa 0 sram_sa
+Xsa bl vref pch_b sae dout 0 vdd_sa vdd_sa vdd_sa 0 sram_sa
 Xnext dout_b dout vdd 0 sg13g2_inv_1
 Xwire_out dout 0 cparasitic c=5f
 

@@ -30,7 +30,7 @@ Xwire_level level 0 cparasitic c=20f
 * The cells' access devices with their storage nodes at VSS, as sixteen stored zeros with their word-lines at VDD.
 * The rest of each cell sits behind an off access device and does not load BL, so it is left out to save CPU.
 Xpre bl pch_b level sram_precharge
-Xwdrv 0 0 bl vdd 0 sram_wdrv
+Xwdrv 0 0 bl vdd vdd vdd 0 sram_wdrv
 * bit-line wire, as the column bench measures it on the extracted core
 Xwire_bl bl 0 cparasitic c=12f
 Xaccess0 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
@@ -51,7 +51,7 @@ Xaccess14 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
 Xaccess15 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
 
 * sense amplifier and its load
-Xsa bl vref pch_b sae dout vdd 0 sram_sa
+Xsa bl vref pch_b sae dout 0 vdd vdd vdd 0 sram_sa
 Xnext dout_b dout vdd 0 sg13g2_inv_1
 Xwire_out dout 0 cparasitic c=5f
 

@@ -1,4 +1,4 @@
-* standby: the idle macro on a zero background, and a lone core beside it for the array's share
+* standby: idle and sleep current of the macro on a zero and a one background, each share apart
 .include netlist/sram_core.sp
 .include netlist/sram_array.sp
 .include netlist/sram_row.sp
@@ -6,8 +6,10 @@
 .include netlist/sram_cell4t.sp
 .include netlist/sram_macro.sp
 .include benches/levels.sp
-.include benches/macro_start.sp
+.include benches/standby_start.sp
 .option klu
+
+.param sleep=0 background=0
 
 * supplies: the macro's own, the lone core's, and the bench's for its drivers
 VDDM vddm 0 {vdd}
@@ -21,14 +23,18 @@ RVRD vrd_source vrd 1.5k
 VVREF vref_source 0 {vref}
 RVREF vref_source vref 2k
 
-* idle inputs through kit buffers, as the sequencer leaves them after reset
-* Precharge is on, every enable is low, and the address and data are zero.
+* idle inputs through kit buffers, as the sequencer leaves them
+* Precharge is on, every enable is low, and the address and data are zero. SLP and ISO are both
+* high in sleep and both low when idle.
 VLOW low_source 0 0
+VSLEEP sleep_source 0 {sleep*vdd}
 XBUF_PCH pch_b low_source vdd vss sg13g2_buf_2
 XBUF_WLE wle low_source vdd vss sg13g2_buf_2
 XBUF_RDE rde low_source vdd vss sg13g2_buf_2
 XBUF_WRE wre low_source vdd vss sg13g2_buf_2
 XBUF_SAE sae low_source vdd vss sg13g2_buf_2
+XBUF_SLP slp sleep_source vdd vss sg13g2_buf_2
+XBUF_ISO iso sleep_source vdd vss sg13g2_buf_2
 XBUF_ADDRESS address low_source vdd vss sg13g2_buf_2
 XBUF_DATA data low_source vdd vss sg13g2_buf_2
 
@@ -36,7 +42,7 @@ XBUF_DATA data low_source vdd vss sg13g2_buf_2
 Xmacro address address address address
 + data data data data data data data data data data data data data data data data
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ pch_b wle rde wre sae vrd vref vddm vss sram_macro
++ pch_b wle rde wre sae slp iso vrd vref vddm vss sram_macro
 
 * outputs, each into a kit buffer as the host's input
 XLOAD15 load15 dout15 vdd vss sg13g2_buf_2
@@ -56,7 +62,7 @@ XLOAD2 load2 dout2 vdd vss sg13g2_buf_2
 XLOAD1 load1 dout1 vdd vss sg13g2_buf_2
 XLOAD0 load0 dout0 vdd vss sg13g2_buf_2
 
-* lone core in the same idle state
+* lone core in the same state
 * The macro has a single VDD pin, so the array's share of its current is taken from this copy on
 * its own supply, and the periphery's share is the macro's total less the array's.
 * Its word-lines are parked at VDD through about the on-resistance of the driver's pull-up, its
@@ -85,57 +91,171 @@ RPCHC pchc vss 1k
 .csparam supply={vdd}
 
 .control
-save i(vddm) i(vddc) i(vvrd) i(vvref)
-foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xalone.xarray_xrow{$word}_xcell{$bit}_st)
-  end
-end
+set figures_missing = 0
+set drift_worst = 0
+set array_sum = 0
+set periphery_worst = 0
+set switch_worst = 0
+* The idle macro is run on a zero background, which draws the most, and the sleeping one on both.
+foreach mode 0 1
+  foreach background 0 1
+   if $mode = 1 or $background = 0
+    alterparam sleep = $mode
+    alterparam background = $background
+    reset
 
-* Leakage settles over microseconds on floating stack and tail nodes, so the current is
-* averaged over the last microsecond of 10 us, and the microsecond before 5 us shows the drift.
-tran 10n 10u 0 200n
-
-* The lone core starts from the operating point, which has every cell at zero. A cell found
-* anywhere else would change the array's share, so every storage node is counted.
-let ones = 0
-foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let level = v(xalone.xarray_xrow{$word}_xcell{$bit}_st)
-    if level[length(level) - 1] > 0.1 * const.supply
-      let ones = ones + 1
+* A reset drops the saved list, so it is given again for each run. The share currents are each
+* the current into the terminal named: the switch's drain current flows into VDDP, each stack's top
+* drain current is what leaves WL or BL, and each buffer's PMOS source current is what its stage
+* draws from VDD.
+    save i(vddm) i(vddc) i(vvrd) i(vvref) v(xmacro.vddp) v(xmacro.vrd_int)
+    save @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide]
+    foreach stage iso_b_p iso_int_p slp_b_p
+      save @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise]
     end
+    foreach stage gate_a_p gate_b_p1 gate_b_p2
+      save @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise]
+    end
+    foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      save @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide]
+      foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        save v(xalone.xarray_xrow{$index}_xcell{$bit}_st)
+      end
+    end
+
+* Leakage settles over microseconds on floating stack, tail and VDDP nodes, so the current is
+* averaged over the last microsecond of 10 us, and the microsecond before 5 us shows the drift.
+* In sleep the operating point that starts the run has VDDP at its own balance already.
+    tran 10n 10u 0 200n
+
+    if $mode = 0
+      set state = idle
+    else
+      set state = sleep
+    end
+    if $background = 0
+      set state = {$state}_zero
+    else
+      set state = {$state}_one
+    end
+
+* The lone core must hold the macro's background, or the array's share is wrong.
+    let wrong = 0
+    foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        let level = v(xalone.xarray_xrow{$word}_xcell{$bit}_st)
+        let final = level[length(level) - 1]
+        if $background = 0
+          if final > 0.1 * const.supply
+            let wrong = wrong + 1
+          end
+        else
+          if final < 0.5 * const.supply
+            let wrong = wrong + 1
+          end
+        end
+      end
+    end
+    echo "alone_wrong_{$state} = $&wrong"
+
+    meas tran macro_late avg i(vddm) from=9u to=10u
+    meas tran macro_early avg i(vddm) from=4u to=5u
+    meas tran array_late avg i(vddc) from=9u to=10u
+    meas tran vrd_late avg i(vvrd) from=9u to=10u
+    meas tran vref_late avg i(vvref) from=9u to=10u
+    meas tran vddp_end find v(xmacro.vddp) at=10u
+    meas tran vrd_internal_end find v(xmacro.vrd_int) at=10u
+
+* Pin currents drawn from the VRD and VREF sources. A pin that returns current to its source passes
+* on current that the macro drew from VDD, which the total already holds, so it counts as none.
+    let i_total_na = -1e9 * macro_late
+    let i_vrd_pin_na = -1e9 * vrd_late
+    let i_vref_pin_na = -1e9 * vref_late
+    let i_pins_na = (i_vrd_pin_na + abs(i_vrd_pin_na)) / 2 + (i_vref_pin_na + abs(i_vref_pin_na)) / 2
+    let i_array_na = -1e9 * array_late
+    let i_periphery_na = i_total_na - i_array_na + i_pins_na
+    let periphery_pct = 100 * i_periphery_na / i_array_na
+    let drift_pct = 100 * (macro_late - macro_early) / macro_late
+    let vddp_mv = 1e3 * vddp_end
+    let vrd_internal_mv = 1e3 * vrd_internal_end
+    echo "i_total_{$state}_na = $&i_total_na"
+    echo "i_array_{$state}_na = $&i_array_na"
+    echo "i_periphery_{$state}_na = $&i_periphery_na"
+    echo "i_vrd_pin_{$state}_na = $&i_vrd_pin_na"
+    echo "i_vref_pin_{$state}_na = $&i_vref_pin_na"
+    echo "periphery_{$state}_pct = $&periphery_pct"
+    echo "drift_{$state}_pct = $&drift_pct"
+    echo "vddp_{$state}_mv = $&vddp_mv"
+    echo "vrd_internal_{$state}_mv = $&vrd_internal_mv"
+    if wrong > 0
+      set figures_missing = 1
+    end
+    if abs(drift_pct) gt $drift_worst
+      let drift_size = abs(drift_pct)
+      set drift_worst = "$&drift_size"
+    end
+
+* shares of the periphery in sleep, each against the array
+    if $mode = 1
+      meas tran switch_a avg @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] from=9u to=10u
+      meas tran switch_b avg @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide] from=9u to=10u
+      let i_switch_na = 1e9 * (abs(switch_a) + abs(switch_b))
+      let i_stacks_na = 0
+      foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+        meas tran wl_stack avg @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] from=9u to=10u
+        meas tran bl_stack avg @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide] from=9u to=10u
+        let i_stacks_na = i_stacks_na + 1e9 * (abs(wl_stack) + abs(bl_stack))
+      end
+      let i_buffers_na = 0
+      foreach stage iso_b_p iso_int_p slp_b_p
+        meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise] from=9u to=10u
+        let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
+      end
+      foreach stage gate_a_p gate_b_p1 gate_b_p2
+        meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise] from=9u to=10u
+        let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
+      end
+      let i_rest_na = i_periphery_na - i_switch_na - i_stacks_na - i_buffers_na - i_pins_na
+      let switch_pct = 100 * i_switch_na / i_array_na
+      let stacks_pct = 100 * i_stacks_na / i_array_na
+      let buffers_pct = 100 * i_buffers_na / i_array_na
+      let pins_pct = 100 * i_pins_na / i_array_na
+      let rest_pct = 100 * i_rest_na / i_array_na
+      echo "switch_{$state}_pct = $&switch_pct"
+      echo "stacks_{$state}_pct = $&stacks_pct"
+      echo "buffers_{$state}_pct = $&buffers_pct"
+      echo "pins_{$state}_pct = $&pins_pct"
+      echo "rest_{$state}_pct = $&rest_pct"
+      echo "i_switch_{$state}_na = $&i_switch_na"
+      echo "i_stacks_{$state}_na = $&i_stacks_na"
+      echo "i_buffers_{$state}_na = $&i_buffers_na"
+      echo "i_pins_{$state}_na = $&i_pins_na"
+      echo "i_rest_{$state}_na = $&i_rest_na"
+      let array_sum = $array_sum + i_array_na
+      set array_sum = "$&array_sum"
+      if i_periphery_na gt $periphery_worst
+        set periphery_worst = "$&i_periphery_na"
+      end
+      if i_switch_na gt $switch_worst
+        set switch_worst = "$&i_switch_na"
+      end
+    end
+   end
   end
 end
-echo "alone_not_zero = $&ones"
 
-meas tran macro_late avg i(vddm) from=9u to=10u
-meas tran macro_early avg i(vddm) from=4u to=5u
-meas tran array_late avg i(vddc) from=9u to=10u
-meas tran array_early avg i(vddc) from=4u to=5u
-meas tran vrd_late avg i(vvrd) from=9u to=10u
-meas tran vref_late avg i(vvref) from=9u to=10u
-
-* current out of the macro's VRD and VREF pins, positive into the sources
-let i_macro_na = -1e9 * macro_late
-let i_vrd_na = 1e9 * vrd_late
-let i_vref_na = 1e9 * vref_late
-let p_macro_nw = i_macro_na * const.supply
-let drift_macro_pct = 100 * (macro_late - macro_early) / macro_late
-echo "i_macro_na = $&i_macro_na"
-echo "i_vrd_na = $&i_vrd_na"
-echo "i_vref_na = $&i_vref_na"
-echo "p_macro_nw = $&p_macro_nw"
-echo "drift_macro_pct = $&drift_macro_pct"
-
-* The split is left unprinted when the lone core is not in the macro's state.
-if ones = 0
-  let i_array_na = -1e9 * array_late
-  let i_periphery_na = i_macro_na - i_array_na
-  let drift_array_pct = 100 * (array_late - array_early) / array_late
-  echo "i_array_na = $&i_array_na"
-  echo "i_periphery_na = $&i_periphery_na"
-  echo "drift_array_pct = $&drift_array_pct"
+* The periphery's and the switch's sleep current on the worse background, each against the array's
+* own averaged over the two backgrounds, as the standby leakage of the specification is averaged over
+* stored zero and one. Left unprinted when a lone core was off the macro's background.
+if $figures_missing = 0
+  let array_mean = $array_sum / 2
+  let sleep_periphery_pct = 100 * $periphery_worst / array_mean
+  let sleep_switch_pct = 100 * $switch_worst / array_mean
+  let i_array_sleep_mean_na = array_mean
+  echo "i_array_sleep_mean_na = $&i_array_sleep_mean_na"
+  echo "sleep_periphery_pct = $&sleep_periphery_pct"
+  echo "sleep_switch_pct = $&sleep_switch_pct"
+  echo "drift_worst_pct = $drift_worst"
 end
 .endc
 .end

@@ -19,7 +19,7 @@ Xbuf_din din din_src vdd 0 sg13g2_buf_1
 * The access device has its gate at VSS and a 1 fF storage node, as a selected cell being written.
 Xpre bl pch_b vdd sram_precharge
 Xwire_bl bl 0 cparasitic c=25f
-Xdrv din wre bl vdd 0 sram_wdrv
+Xdrv din wre bl vdd vdd vdd 0 sram_wdrv
 Xaccess storage 0 bl vdd sg13_lv_pmos w=0.35u l=0.13u
 Xstorage storage 0 cparasitic c=1f
 
@@ -29,8 +29,8 @@ Vleak_low leak_low_src 0 0
 Vleak_high leak_high_src 0 'vdd'
 Vhold_one bl_one 0 'vdd'
 Vhold_zero bl_zero 0 'vdd-0.3'
-Xleak_down leak_low_src 0 bl_one vdd 0 sram_wdrv
-Xleak_up leak_high_src 0 bl_zero vdd 0 sram_wdrv
+Xleak_down leak_low_src 0 bl_one vdd vdd vdd 0 sram_wdrv
+Xleak_up leak_high_src 0 bl_zero vdd vdd vdd 0 sram_wdrv
 
 .tran 5p 32n
 .save v(bl) v(storage) v(wre) v(pch_b) i(vhold_one) i(vhold_zero)

@@ -2,6 +2,7 @@ Word-line path bench: decoder and 16 word-line drivers, write row 15 then read r
 .include netlist/sram_ctlbuf.sp
 .include netlist/sram_decoder.sp
 .include netlist/sram_wldrv.sp
+.include netlist/sram_sleep.sp
 .option method=gear reltol=1e-4
 
 * read level
@@ -29,7 +30,7 @@ Vrd vrd_src 0 {vrd}
 Rrd vrd_src vrd 1.5k
 XCVRD vrd 0 cparasitic c=10f
 
-* read level decoupling, as the macro holds it on its VRD line
+* read level decoupling, as the macro holds it on the pin side of its VRD cut
 * The MIM takes the selected word-line's charge, which the 1.5 kOhm source alone returns only
 * over about 1 ns. About 8 pF keeps the step on VRD under 7 mV at ff.
 XDVRD0 vrd 0 cap_cmim w=36u l=36u
@@ -71,23 +72,27 @@ XCWRE wre 0 cparasitic c=80f
 XDEC a3 a2 a1 a0 rb15 rb14 rb13 rb12 rb11 rb10 rb9 rb8 rb7 rb6 rb5 rb4 rb3 rb2 rb1 rb0
 + vdec 0 sram_decoder
 
+* the macro's sleep block, awake: the drivers' logic runs on VDDP through the switch, and their
+* read gates reach VRD through the cut
+XSLEEP 0 0 iso_int iso_b vrd vrd_int vddp vdd 0 sram_sleep
+
 * word-line drivers and their loads
-XD0 rb0 wle rde wre vrd wl0 vdd 0 sram_wldrv
-XD1 rb1 wle rde wre vrd wl1 vdd 0 sram_wldrv
-XD2 rb2 wle rde wre vrd wl2 vdd 0 sram_wldrv
-XD3 rb3 wle rde wre vrd wl3 vdd 0 sram_wldrv
-XD4 rb4 wle rde wre vrd wl4 vdd 0 sram_wldrv
-XD5 rb5 wle rde wre vrd wl5 vdd 0 sram_wldrv
-XD6 rb6 wle rde wre vrd wl6 vdd 0 sram_wldrv
-XD7 rb7 wle rde wre vrd wl7 vdd 0 sram_wldrv
-XD8 rb8 wle rde wre vrd wl8 vdd 0 sram_wldrv
-XD9 rb9 wle rde wre vrd wl9 vdd 0 sram_wldrv
-XD10 rb10 wle rde wre vrd wl10 vdd 0 sram_wldrv
-XD11 rb11 wle rde wre vrd wl11 vdd 0 sram_wldrv
-XD12 rb12 wle rde wre vrd wl12 vdd 0 sram_wldrv
-XD13 rb13 wle rde wre vrd wl13 vdd 0 sram_wldrv
-XD14 rb14 wle rde wre vrd wl14 vdd 0 sram_wldrv
-XD15 rb15 wle rde wre vrd wl15 vdd 0 sram_wldrv
+XD0 rb0 wle rde wre vrd_int wl0 0 iso_b vddp vdd 0 sram_wldrv
+XD1 rb1 wle rde wre vrd_int wl1 0 iso_b vddp vdd 0 sram_wldrv
+XD2 rb2 wle rde wre vrd_int wl2 0 iso_b vddp vdd 0 sram_wldrv
+XD3 rb3 wle rde wre vrd_int wl3 0 iso_b vddp vdd 0 sram_wldrv
+XD4 rb4 wle rde wre vrd_int wl4 0 iso_b vddp vdd 0 sram_wldrv
+XD5 rb5 wle rde wre vrd_int wl5 0 iso_b vddp vdd 0 sram_wldrv
+XD6 rb6 wle rde wre vrd_int wl6 0 iso_b vddp vdd 0 sram_wldrv
+XD7 rb7 wle rde wre vrd_int wl7 0 iso_b vddp vdd 0 sram_wldrv
+XD8 rb8 wle rde wre vrd_int wl8 0 iso_b vddp vdd 0 sram_wldrv
+XD9 rb9 wle rde wre vrd_int wl9 0 iso_b vddp vdd 0 sram_wldrv
+XD10 rb10 wle rde wre vrd_int wl10 0 iso_b vddp vdd 0 sram_wldrv
+XD11 rb11 wle rde wre vrd_int wl11 0 iso_b vddp vdd 0 sram_wldrv
+XD12 rb12 wle rde wre vrd_int wl12 0 iso_b vddp vdd 0 sram_wldrv
+XD13 rb13 wle rde wre vrd_int wl13 0 iso_b vddp vdd 0 sram_wldrv
+XD14 rb14 wle rde wre vrd_int wl14 0 iso_b vddp vdd 0 sram_wldrv
+XD15 rb15 wle rde wre vrd_int wl15 0 iso_b vddp vdd 0 sram_wldrv
 XL0 wl0 wl0f vbl vdd 0 wl_load
 XL1 wl1 wl1f vbl vdd 0 wl_load
 XL2 wl2 wl2f vbl vdd 0 wl_load

@@ -31,6 +31,8 @@ XBUF_WRE wre wre_source vdd vss sg13g2_buf_2
 XBUF_WLE wle wle_source vdd vss sg13g2_buf_2
 XBUF_RDE rde low_source vdd vss sg13g2_buf_2
 XBUF_SAE sae low_source vdd vss sg13g2_buf_2
+XBUF_SLP slp low_source vdd vss sg13g2_buf_2
+XBUF_ISO iso low_source vdd vss sg13g2_buf_2
 XBUF_HIGH high high_source vdd vss sg13g2_buf_2
 XBUF_LOW low low_source vdd vss sg13g2_buf_2
 
@@ -38,7 +40,7 @@ XBUF_LOW low low_source vdd vss sg13g2_buf_2
 Xmacro high high high high
 + high high high high high high high high high high high high high high high high
 + dout15 dout14 dout13 dout12 dout11 dout10 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-+ pch_b wle rde wre sae vrd vref vddm vss sram_macro
++ pch_b wle rde wre sae slp iso vrd vref vddm vss sram_macro
 
 .csparam supply={vdd}
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, a second time later, and the first cut once it had landed. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, a second time later, and the first cut once it had landed. Its revision B, the retention sleep mode, was reviewed the same way before it was built. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it.
 
 First review
 ------------
@@ -138,3 +138,48 @@ The landed netlists, benches and notes were read once more against the plan, wit
      - An idle macro draws about 5.5 uA at ff, 1.32 V, 125 C, of which the cells are 1.3 uA.
      - A whole-macro standby bench that prints the array's and the periphery's current apart. Its reduction is later work.
      - ``standby`` at every corner, a printed figure.
+
+Review of revision B
+--------------------
+
+The retention sleep mode was reviewed before design work against the specification, the plan's revision B and the landed netlists of the word-line driver, write driver, sense amplifier, precharge and control buffers, by reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - high
+     - A wake at ss, 1.08 V, -40 C from VDDP near ground, with one control for the switch and the clamps: the switched logic powers up at random while VDDP returns, and a word-line can follow a half-powered pull-down and write ones into the zeros of its row.
+     - ISO, raised an edge before SLP and released WAKE_CYCLES edges after SLP falls, also after a reset in sleep. The clamps and the always-on off devices follow ISO, and ISO also holds the word-line pull-up's gate and SAE low.
+     - ``seq`` checks the order of ISO, SLP and READY, with resets during entry, sleep and wake (row sequencer_bench); ``wake`` from VDDP at 0, 35 % and 70 % of VDD prints the lowest word-line and bit-line and checks every cell (rows wake_wordline, wake_bitline, wake_cells); ``sleep`` through a whole sleep (rows sleep_wordline, sleep_bitline, sleep_cells, sleep_errors).
+   * - B2
+     - high
+     - A PMOS pull-up of an always-on node held off by its gate from a source on VDDP leaks into the dead rail, about 1 uA over the word-line and write-driver pull-ups at ff, 1.32 V, 125 C; a switched node clamped to VDD holds VDDP near 0.9 V.
+     - Every pull-up of WL or BL has its source and well on VDD (the word-line pull-up is the park device, the write driver's pull-up pair and the precharge); switched nodes are clamped low only.
+     - ``standby`` prints VDDP's settled level and the sleep current share by share at every corner (rows sleep_periphery, sleep_switch).
+   * - B3
+     - high
+     - In sleep the read gates' 2 um PMOS leak from every word-line into the VRD pin, about 2.9 uA at ff, 1.32 V, 125 C.
+     - A cut device between the VRD pin and the drivers, with the decoupling on the pin side. In sleep the read gate's PMOS turns on as VDDP falls, so each driver also cuts its PMOS half, which keeps the shared line from rising to VDD and dumping its charge on the pin at the wake. A shorted device on ISO_INT takes back the cut devices' gate charge.
+     - ``standby`` prints the VRD and VREF pin currents apart; ``wake`` prints the step on VRD at the wake and the bit-line signal of the first read after it; ``wordline`` (row wordline_read_settle) with the cuts in the path.
+   * - B4
+     - medium
+     - A switch chosen by its off-state budget alone fails the active drop, and one chosen by the drop leaks near its allowance.
+     - The switch is sized by calculation from the on-current and off-current per um of each candidate device, with the drop budgeted as a mean over the access and the peak printed.
+     - Design notes, section Retention sleep (``switch_devices``); ``read`` at ss prints the mean and peak drop (row active_drop); every revision A row run with the switch in the path; the switch's area from the kit's device cell (``make switch-area``).
+   * - B5
+     - medium
+     - The sleep current adds up past the allowance even with B2 and B3 fixed: the word-line write pull-downs, the bit-line pull-downs, the SLP buffer and the switch.
+     - The 25 % is allocated share by share; the pull-downs sit behind always-on off devices, thick where speed allows; the buffers' devices that are off in sleep are thick or long.
+     - ``standby`` prints each share against the allocation at every corner (rows sleep_periphery and sleep_switch at ff, 1.32 V, 125 C, the first also at ss, 1.08 V, 125 C).
+   * - B6
+     - medium
+     - With an ideal supply the VDD dip during the wake is zero whatever the switch does.
+     - The sleep benches feed VDD through 2 Ohm with 10 pF of decoupling at the pin, as the datasheet states, and take the dip at the pin.
+     - ``sleep`` and ``wake`` at every corner (rows sleep_vdd_dip and wake_vdd_dip).

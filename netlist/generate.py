@@ -45,23 +45,29 @@ def core():
 def macro():
     controls = ("PCH_B", "WLE", "RDE", "WRE", "SAE")
     lines = [HEADER, "* sram_macro: the whole analog macro, each control input buffered on its own supply\n",
-             f".subckt sram_macro {bus('A', 4)} {bus('DIN', BITS)} {bus('DOUT', BITS)} {' '.join(controls)} VRD VREF VDD VSS",
-             "* control buffers"]
-    lines += [f"Xbuffer_{name.lower()} {name} {name}_INT VDD VSS sram_ctlbuf" for name in controls]
+             f".subckt sram_macro {bus('A', 4)} {bus('DIN', BITS)} {bus('DOUT', BITS)} {' '.join(controls)} SLP ISO VRD VREF VDD VSS",
+             "* sleep control, the switched rail VDDP and the cut on VRD",
+             "Xsleep SLP ISO ISO_INT ISO_B VRD VRD_INT VDDP VDD VSS sram_sleep", "",
+             "* control buffers, on VDDP",
+             "Xbuffer_pch_b PCH_B PCH_B_INT ISO_INT ISO_B VDDP VSS sram_pchbuf"]
+    lines += [f"Xbuffer_{name.lower()} {name} {name}_INT VDDP VSS sram_ctlbuf" for name in controls[1:]]
     lines += ["", "* control line wires"]
     lines += [f"Xwire_{name.lower()} {name}_INT VSS cparasitic c={CONTROL_WIRE_FF}f" for name in controls]
+    lines += [f"Xwire_{name.lower()} {name} VSS cparasitic c={2 * CONTROL_WIRE_FF}f" for name in ("ISO_INT", "ISO_B")]
     lines += ["", "* row decoder and word-line drivers",
-              f"Xdecoder {bus('A', 4)} {bus('ROW_B', WORDS)} VDD VSS sram_decoder"]
-    lines += [f"Xwldrv{word} ROW_B{word} WLE_INT RDE_INT WRE_INT VRD WL{word} VDD VSS sram_wldrv" for word in range(WORDS)]
+              f"Xdecoder {bus('A', 4)} {bus('ROW_B', WORDS)} VDDP VSS sram_decoder"]
+    lines += [f"Xwldrv{word} ROW_B{word} WLE_INT RDE_INT WRE_INT VRD_INT WL{word} ISO_INT ISO_B VDDP VDD VSS sram_wldrv"
+              for word in range(WORDS)]
     # The selected word-line's charge goes into the MIM instead of the read level's source, which
-    # returns it only over about 1 ns. About 8 pF keeps the step on VRD under 7 mV at ff.
-    lines += ["", "* read level decoupling"]
+    # returns it only over about 1 ns. About 8 pF keeps the step on VRD under 7 mV at ff. It sits on
+    # the pin side of the cut, so that its charge is kept through a sleep.
+    lines += ["", "* read level decoupling, on the pin side of the cut"]
     lines += [f"Xdecap_vrd{index} VRD VSS cap_cmim w=36u l=36u" for index in range(4)]
     lines += ["", "* array with precharge row",
               f"Xcore {bus('WL', WORDS)} {bus('BL', BITS)} PCH_B_INT VDD VSS sram_core", "", "* write drivers"]
-    lines += [f"Xwdrv{bit} DIN{bit} WRE_INT BL{bit} VDD VSS sram_wdrv" for bit in range(BITS)]
+    lines += [f"Xwdrv{bit} DIN{bit} WRE_INT BL{bit} ISO_B VDDP VDD VSS sram_wdrv" for bit in range(BITS)]
     lines += ["", "* sense amplifiers"]
-    lines += [f"Xsa{bit} BL{bit} VREF PCH_B_INT SAE_INT DOUT{bit} VDD VSS sram_sa" for bit in range(BITS)]
+    lines += [f"Xsa{bit} BL{bit} VREF PCH_B_INT SAE_INT DOUT{bit} ISO_INT ISO_B VDDP VDD VSS sram_sa" for bit in range(BITS)]
     lines += [".ends sram_macro", ""]
     return "\n".join(lines)
 
@@ -70,13 +76,15 @@ def macro():
 STORAGE = "xmacro.xcore.xarray_xrow{word}_xcell{bit}_st"
 
 
-def start_state(stored=None):
+def start_state(stored=None, latches=True):
     """Initial conditions of a macro instance Xmacro: a zero background, every DOUT low.
 
     `stored` maps a word to the data it starts with instead, its ones at the level {one_start}, which the deck sets.
+    Without `latches` the output latches are left to the operating point, for a macro that starts asleep.
     """
     stored = stored or {}
-    lines = [HEADER, "* start state of the macro in the benches: zero background, outputs low"]
+    lines = [HEADER, "* start state of the macro in the benches: zero background but the words listed"
+             + (", outputs low" if latches else "")]
     for word, data in sorted(stored.items()):
         lines.append(f"* word {word} starts at 0x{data:04X}, its ones at one_start")
     for word in range(WORDS):
@@ -87,8 +95,28 @@ def start_state(stored=None):
             node = STORAGE.format(word=word, bit=bit)
             cells.append(f"v({node})={st} v({node}b)={stb}")
         lines.append(f".ic {' '.join(cells)}")
-    latches = " ".join(f"v(xmacro.xsa{bit}.hold)=0 v(xmacro.xsa{bit}.hold_b)={{vdd}}" for bit in range(BITS))
-    lines += [f".ic {latches}", ""]
+    if latches:
+        outputs = " ".join(f"v(xmacro.xsa{bit}.hold)=0 v(xmacro.xsa{bit}.hold_b)={{vdd}}" for bit in range(BITS))
+        lines.append(f".ic {outputs}")
+    lines.append("")
+    return "\n".join(lines)
+
+
+def background_state():
+    """Initial conditions of a macro Xmacro and a lone core Xalone, every cell at the deck's {background}.
+
+    A background of 0 stores zeros and 1 stores ones, with ST at VDD. The output latches are left to the
+    operating point, since in sleep they sit on a rail that has fallen.
+    """
+    lines = [HEADER, "* start state of the standby bench: every cell of the macro and the lone core at {background}"]
+    for instance in ("xmacro.xcore", "xalone"):
+        for word in range(WORDS):
+            cells = []
+            for bit in range(BITS):
+                node = f"{instance}.xarray_xrow{word}_xcell{bit}_st"
+                cells.append(f"v({node})={{background*vdd}} v({node}b)={{(1-background)*vdd}}")
+            lines.append(f".ic {' '.join(cells)}")
+    lines.append("")
     return "\n".join(lines)
 
 
@@ -97,6 +125,10 @@ def main():
         (HERE / f"{name}.sp").write_text(text)
     (HERE.parent / "benches" / "macro_start.sp").write_text(start_state())
     (HERE.parent / "benches" / "read_start.sp").write_text(start_state({WORDS - 2: 0xAAAA, WORDS - 1: 0x5555}))
+    (HERE.parent / "benches" / "standby_start.sp").write_text(background_state())
+    checkerboard = {word: 0x5555 if word % 2 == 0 else 0xAAAA for word in range(WORDS)}
+    (HERE.parent / "benches" / "sleep_start.sp").write_text(start_state(checkerboard))
+    (HERE.parent / "benches" / "wake_start.sp").write_text(start_state(checkerboard, latches=False))
 
 
 if __name__ == "__main__":

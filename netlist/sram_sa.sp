@@ -1,8 +1,9 @@
 * StrongARM sense amplifier against its own sampled reference
 
-.subckt sram_sa BL VREF PCH_B SAE DOUT VDD VSS
+.subckt sram_sa BL VREF PCH_B SAE DOUT ISO ISO_B VDDP VDD VSS
 
-* reference sample
+* reference sample, always on
+* REF, its switch and its dummies stay on VDD, as the bit-line does.
 * The switch copies the precharge device so that both inputs take the same charge when PCH_B rises.
 Xref_switch REF PCH_B VREF VDD sg13_lv_pmos w=1.0u l=0.13u
 
@@ -34,6 +35,14 @@ Xdummy_write_p REF VDD DUMMY_PULL_P VDD sg13_lv_pmos w=2.0u l=0.13u
 * inner bit-lines carry 1 to 1.4 fF more wire than the edge ones.
 Xref_cap REF VSS cap_cmim w=2.75u l=2.75u
 
+* StrongARM, always on
+* The latch and its reset sit on VDD, so in sleep SAE falls with VDDP and the reset holds every
+* node of the StrongARM at VDD. Its input gates then see no field across their oxide, and the wake
+* moves nothing under them. On VDDP the nodes fell to ground in sleep, the input pair tunnelled
+* about 9 nA from BL and REF per amplifier at ff, 125 C, and their rise at the wake kicked the
+* VREF line by some 250 mV. The tail then holds VDD off alone, and it leaked 15 nA at ff, 125 C,
+* so ISO_B cuts it in sleep.
+
 * input pair and tail
 * 10/0.15 um, 1.5 um2 each, gives 4.5 mV of pair threshold sigma and leaves room for the latch inside 8 mV
 * Note that this gate area adds about 10 fF to the bit-line and to REF, which lowers the bit-line signal.
@@ -41,7 +50,10 @@ Xin_bl DIFF_BL BL TAIL VSS sg13_lv_nmos w=10.0u l=0.15u
 Xin_ref DIFF_REF REF TAIL VSS sg13_lv_nmos w=10.0u l=0.15u
 * 0.6 um, narrow, so the pair runs at low overdrive and high gm/I
 * A wider tail decides faster but passes more of the latch mismatch to the input. At ss, 0.2 um decides faster than 0.13 or 0.3 um.
-Xtail TAIL SAE VSS VSS sg13_lv_nmos w=0.6u l=0.2u
+Xtail TAIL SAE TAIL_CUT VSS sg13_lv_nmos w=0.6u l=0.2u
+Xtail_cut TAIL_CUT ISO_B VSS VSS sg13_lv_nmos w=2.0u l=0.13u   $ a tenth of the tail's resistance in series
+* SAE comes from the switched rail, so ISO holds it low while VDDP returns
+Xsae_clamp SAE ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
 * cross-coupled latch
 * 3.0/0.4 um, 1.2 um2 each. Its threshold mismatch reaches the input at about 0.7 at tt and undivided at ff, where it is the largest share of the offset.
@@ -58,28 +70,32 @@ Xreset_lat_ref LAT_REF SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 Xreset_diff_bl DIFF_BL SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 Xreset_diff_ref DIFF_REF SAE VDD VDD sg13_lv_pmos w=0.5u l=0.13u
 
-* latch buffers
+* latch buffers, on VDDP
 * Equal inverters isolate the StrongARM nodes from the output latch, whose input load depends on the stored bit and would otherwise favour the last decision.
 * the same load on both StrongARM nodes, twice minimum to keep SAE to DOUT within 0.8 ns at ss with the wider latch
 Xset_n SET LAT_BL VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-Xset_p SET LAT_BL VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+Xset_p SET LAT_BL VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 Xclear_n CLEAR LAT_REF VSS VSS sg13_lv_nmos w=0.6u l=0.13u
-Xclear_p CLEAR LAT_REF VDD VDD sg13_lv_pmos w=1.2u l=0.13u
+Xclear_p CLEAR LAT_REF VDDP VDDP sg13_lv_pmos w=1.2u l=0.13u
 
-* output latch
+* output latch, on VDDP
 * Set and clear sit low while the StrongARM is reset, so the NOR latch holds DOUT.
 * series PMOS twice the NMOS width, minimum otherwise
 Xhold_n1 HOLD CLEAR VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 Xhold_n2 HOLD HOLD_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-Xhold_p1 HOLD_PU CLEAR VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-Xhold_p2 HOLD HOLD_B HOLD_PU VDD sg13_lv_pmos w=0.8u l=0.13u
+Xhold_p1 HOLD_PU CLEAR VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
+Xhold_p2 HOLD HOLD_B HOLD_PU VDDP sg13_lv_pmos w=0.8u l=0.13u
 Xhold_b_n1 HOLD_B SET VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 Xhold_b_n2 HOLD_B HOLD VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-Xhold_b_p1 HOLD_B_PU SET VDD VDD sg13_lv_pmos w=0.8u l=0.13u
-Xhold_b_p2 HOLD_B HOLD HOLD_B_PU VDD sg13_lv_pmos w=0.8u l=0.13u
+Xhold_b_p1 HOLD_B_PU SET VDDP VDDP sg13_lv_pmos w=0.8u l=0.13u
+Xhold_b_p2 HOLD_B HOLD HOLD_B_PU VDDP sg13_lv_pmos w=0.8u l=0.13u
 
-* output driver
-* sized for a few fF of output wiring and the next gate
+* output driver, a NOR with ISO
+* DOUT is held low while ISO is high, whatever VDDP and the latch do. The clamp needs no supply, and
+* the series PMOS is off whenever ISO is up, so the clamp never fights the driver.
+* sized for a few fF of output wiring and the next gate, the series pair twice the old single PMOS
 Xout_n DOUT HOLD_B VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-Xout_p DOUT HOLD_B VDD VDD sg13_lv_pmos w=1.0u l=0.13u
+Xout_clamp DOUT ISO VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+Xout_p DOUT HOLD_B OUT_PU VDDP sg13_lv_pmos w=2.0u l=0.13u
+Xout_iso OUT_PU ISO VDDP VDDP sg13_lv_pmos w=2.0u l=0.13u
 .ends sram_sa

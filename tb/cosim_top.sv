@@ -7,7 +7,7 @@ module cosim_top #(
     parameter int PROGRAM = 0
 ) (
     input  wire [17:0] bench_in,
-    output wire [25:0] macro_out,
+    output wire [27:0] macro_out,
     output wire [8:0]  host_out
 );
 
@@ -15,24 +15,24 @@ module cosim_top #(
     wire        rst_n = bench_in[16];
     wire [15:0] dout  = bench_in[15:0];
 
-    wire        req, we, ready, done;
+    wire        req, we, ready, done, sleep;
     wire [3:0]  addr, a;
     wire [15:0] wdata, din;
-    wire        pch_b, wle, rde, wre, sae;
+    wire        pch_b, wle, rde, wre, sae, slp, iso;
     wire [7:0]  errors;
 
     sram_seq sequencer (
-        .CLK(clk), .RST_N(rst_n), .REQ(req), .WE(we), .ADDR(addr), .WDATA(wdata),
+        .CLK(clk), .RST_N(rst_n), .REQ(req), .WE(we), .ADDR(addr), .WDATA(wdata), .SLEEP(sleep),
         .A(a), .DIN(din), .PCH_B(pch_b), .WLE(wle), .RDE(rde), .WRE(wre), .SAE(sae),
-        .READY(ready)
+        .SLP(slp), .ISO(iso), .READY(ready)
     );
 
     sram_host #(.PROGRAM(PROGRAM)) host (
-        .CLK(clk), .RST_N(rst_n), .READY(ready), .DOUT(dout),
-        .REQ(req), .WE(we), .ADDR(addr), .WDATA(wdata), .DONE(done), .ERRORS(errors)
+        .CLK(clk), .RST_N(rst_n), .READY(ready), .SLP(slp), .DOUT(dout),
+        .REQ(req), .WE(we), .ADDR(addr), .WDATA(wdata), .SLEEP(sleep), .DONE(done), .ERRORS(errors)
     );
 
-    assign macro_out = {a, din, pch_b, wle, rde, wre, sae, ready};
+    assign macro_out = {a, din, pch_b, wle, rde, wre, sae, slp, iso, ready};
     assign host_out  = {done, errors};
 
 endmodule

@@ -6,25 +6,26 @@ module sram_seq_reset_tb;
     localparam realtime PERIOD = 2.0;
     localparam int RESET_CYCLES = 3;
     localparam int SAMPLES = 4;
-    localparam int OUTPUT_BITS = 26;
+    localparam int OUTPUT_BITS = 28;
 
     // RST_N starts high so that the registers hold their unknown start values until the reset.
     // The data inputs stay unknown throughout, because nothing may be latched without a request.
     logic        CLK = 1'b0;
     logic        RST_N = 1'b1;
     logic        REQ = 1'b0;
+    logic        SLEEP = 1'b0;
     logic        WE = 1'bx;
     logic [3:0]  ADDR = 4'bxxxx;
     logic [15:0] WDATA = 16'hxxxx;
 
     wire  [3:0]  A;
     wire  [15:0] DIN;
-    wire         PCH_B, WLE, RDE, WRE, SAE, READY;
+    wire         PCH_B, WLE, RDE, WRE, SAE, SLP, ISO, READY;
 
     sram_seq sequencer (
-        .CLK(CLK), .RST_N(RST_N), .REQ(REQ), .WE(WE), .ADDR(ADDR), .WDATA(WDATA),
+        .CLK(CLK), .RST_N(RST_N), .REQ(REQ), .WE(WE), .ADDR(ADDR), .WDATA(WDATA), .SLEEP(SLEEP),
         .A(A), .DIN(DIN), .PCH_B(PCH_B), .WLE(WLE), .RDE(RDE), .WRE(WRE), .SAE(SAE),
-        .READY(READY)
+        .SLP(SLP), .ISO(ISO), .READY(READY)
     );
 
     always #(PERIOD / 2) CLK = !CLK;
@@ -33,7 +34,7 @@ module sram_seq_reset_tb;
         logic [OUTPUT_BITS-1:0] outputs;
         int count;
 
-        outputs = {A, DIN, PCH_B, WLE, RDE, WRE, SAE, READY};
+        outputs = {A, DIN, PCH_B, WLE, RDE, WRE, SAE, SLP, ISO, READY};
         count = 0;
         for (int bit_index = 0; bit_index < OUTPUT_BITS; bit_index++)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
