@@ -116,20 +116,34 @@ repeat 4
       meas tran bl_sense find v(bl) at=t_sense
       meas tran ref_sense find v(xsa.ref) at=t_sense
       meas tran dout_end find v(dout) at=2.9n
-      let one = (dout_end gt 0.8*const.supply) and (t_sense gt 0)
-      let zero = (dout_end lt 0.2*const.supply) and (t_sense gt 0)
+      let sensed = t_sense gt 0
+      let one = (dout_end gt 0.8*const.supply) and sensed
+      let zero = (dout_end lt 0.2*const.supply) and sensed
       let dv = bl_sense - ref_sense
+      set sensed_text = "$&sensed"
       set one_text = "$&one"
       set zero_text = "$&zero"
       set dv_text = "$&dv"
       destroy all
 
+      let sensed = $sensed_text
       let one = $one_text
       let zero = $zero_text
       let dv = $dv_text
+* With the input within a fraction of a millivolt of the offset the latch can stay balanced until
+* SAE falls, since a transient has no noise to tip it. Once the window is down to 10 mV, such an
+* input is the offset; earlier, or without a sense edge, the search has failed.
       if (one eq 0) and (zero eq 0)
-        echo "offset search failed: no decision in trial $&trial at step $&step"
-        let failed = 1
+        if (step lt 3) or (sensed eq 0)
+          echo "offset search failed: no decision in trial $&trial at step $&step"
+          let failed = 1
+          break
+        end
+        echo "balanced in trial $&trial at step $&step: the offset is this input"
+        let low_dv = dv - (high - low) / 2
+        let high_dv = dv + (high - low) / 2
+        let low = difference
+        let high = difference
         break
       end
       if one

@@ -9,7 +9,7 @@
 .include benches/standby_start.sp
 .option klu
 
-.param sleep=0 background=0
+.param background=0
 
 * supplies: the macro's own, the lone core's, and the bench's for its drivers
 VDDM vddm 0 {vdd}
@@ -24,17 +24,19 @@ VVREF vref_source 0 {vref}
 RVREF vref_source vref 2k
 
 * idle inputs through kit buffers, as the sequencer leaves them
-* Precharge is on, every enable is low, and the address and data are zero. SLP and ISO are both
-* high in sleep and both low when idle.
+* Precharge is on, every enable is low, and the address and data are zero. The macro idles for
+* 10 us and then sleeps, ISO rising an edge before SLP. The idle corners of the ISO source are
+* there, as are the late corners of the SLP source, to put time points at the ends of the windows.
 VLOW low_source 0 0
-VSLEEP sleep_source 0 {sleep*vdd}
+VISO iso_source 0 pwl(0 0 4u 0 5u 0 9u 0 10u 0 10.00005u {vdd})
+VSLP slp_source 0 pwl(0 0 10.002u 0 10.00205u {vdd} 290u {vdd} 300u {vdd} 390u {vdd} 400u {vdd})
 XBUF_PCH pch_b low_source vdd vss sg13g2_buf_2
 XBUF_WLE wle low_source vdd vss sg13g2_buf_2
 XBUF_RDE rde low_source vdd vss sg13g2_buf_2
 XBUF_WRE wre low_source vdd vss sg13g2_buf_2
 XBUF_SAE sae low_source vdd vss sg13g2_buf_2
-XBUF_SLP slp sleep_source vdd vss sg13g2_buf_2
-XBUF_ISO iso sleep_source vdd vss sg13g2_buf_2
+XBUF_SLP slp slp_source vdd vss sg13g2_buf_2
+XBUF_ISO iso iso_source vdd vss sg13g2_buf_2
 XBUF_ADDRESS address low_source vdd vss sg13g2_buf_2
 XBUF_DATA data low_source vdd vss sg13g2_buf_2
 
@@ -92,157 +94,174 @@ RPCHC pchc vss 1k
 
 .control
 set figures_missing = 0
+set alone_wrong = 0
 set drift_worst = 0
 set array_sum = 0
 set periphery_worst = 0
 set switch_worst = 0
-* The idle macro is run on a zero background, which draws the most, and the sleeping one on both.
-foreach mode 0 1
-  foreach background 0 1
-   if $mode = 1 or $background = 0
-    alterparam sleep = $mode
-    alterparam background = $background
-    reset
+
+* One run for each background. Each starts from an operating point of the idle macro, with the cells
+* held by .ic, idles for 10 us and then sleeps to 400 us. An operating point of the sleeping macro
+* is singular when cold, where VDDP's nodes are held by femtoamperes, and a cold rail takes far longer
+* than the run to fall, so its figures are those of a rail still near VDD. Hot, VDDP is down within
+* the first hundred microseconds.
+foreach background 0 1
+  alterparam background = $background
+  reset
 
 * A reset drops the saved list, so it is given again for each run. The share currents are each
 * the current into the terminal named: the switch's drain current flows into VDDP, each stack's top
 * drain current is what leaves WL or BL, and each buffer's PMOS source current is what its stage
 * draws from VDD.
-    save i(vddm) i(vddc) i(vvrd) i(vvref) v(xmacro.vddp) v(xmacro.vrd_int)
-    save @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide]
-    foreach stage iso_b_p iso_int_p slp_b_p
-      save @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise]
+  save i(vddm) i(vddc) i(vvrd) i(vvref) v(xmacro.vddp) v(xmacro.vrd_int)
+  save @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide]
+  foreach stage iso_int_p dummy_gate_p
+    save @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise]
+  end
+  foreach stage iso_b_p slp_b_p gate_a_p gate_b_p1 gate_b_p2
+    save @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise]
+  end
+  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide]
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      save v(xalone.xarray_xrow{$index}_xcell{$bit}_st)
     end
-    foreach stage gate_a_p gate_b_p1 gate_b_p2
-      save @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise]
-    end
-    foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      save @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide]
-      foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        save v(xalone.xarray_xrow{$index}_xcell{$bit}_st)
-      end
-    end
+  end
+  tran 10n 400u 0 1u
 
-* Leakage settles over microseconds on floating stack, tail and VDDP nodes, so the current is
-* averaged over the last microsecond of 10 us, and the microsecond before 5 us shows the drift.
-* In sleep the operating point that starts the run has VDDP at its own balance already.
-    tran 10n 10u 0 200n
-
-    if $mode = 0
-      set state = idle
-    else
-      set state = sleep
-    end
-    if $background = 0
-      set state = {$state}_zero
-    else
-      set state = {$state}_one
-    end
+  if $background = 0
+    set state = zero
+  else
+    set state = one
+  end
 
 * The lone core must hold the macro's background, or the array's share is wrong.
-    let wrong = 0
-    foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-      foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        let level = v(xalone.xarray_xrow{$word}_xcell{$bit}_st)
-        let final = level[length(level) - 1]
-        if $background = 0
-          if final > 0.1 * const.supply
-            let wrong = wrong + 1
-          end
-        else
-          if final < 0.5 * const.supply
-            let wrong = wrong + 1
-          end
+  let wrong = 0
+  foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      let level = v(xalone.xarray_xrow{$word}_xcell{$bit}_st)
+      let final = level[length(level) - 1]
+      if $background = 0
+        if final > 0.1 * const.supply
+          let wrong = wrong + 1
+        end
+      else
+        if final < 0.5 * const.supply
+          let wrong = wrong + 1
         end
       end
     end
-    echo "alone_wrong_{$state} = $&wrong"
+  end
+  echo "alone_wrong_{$state} = $&wrong"
+  if wrong > 0
+    set figures_missing = 1
+    let alone_wrong = $alone_wrong + wrong
+    set alone_wrong = "$&alone_wrong"
+  end
 
-    meas tran macro_late avg i(vddm) from=9u to=10u
-    meas tran macro_early avg i(vddm) from=4u to=5u
-    meas tran array_late avg i(vddc) from=9u to=10u
-    meas tran vrd_late avg i(vvrd) from=9u to=10u
-    meas tran vref_late avg i(vvref) from=9u to=10u
-    meas tran vddp_end find v(xmacro.vddp) at=10u
-    meas tran vrd_internal_end find v(xmacro.vrd_int) at=10u
+* Each current is the mean over a window at the end of its phase; the window 100 us earlier in the
+* sleep, and the one 5 us earlier when idle, show the drift. Pin currents are those drawn from the
+* VRD and VREF sources: a pin that returns current to its source passes on current drawn from VDD,
+* which the total already holds, so it counts as none.
+  meas tran idle_late avg i(vddm) from=9u to=10u
+  meas tran idle_early avg i(vddm) from=4u to=5u
+  meas tran idle_array avg i(vddc) from=9u to=10u
+  meas tran idle_vrd avg i(vvrd) from=9u to=10u
+  meas tran idle_vref avg i(vvref) from=9u to=10u
+  meas tran sleep_late avg i(vddm) from=390u to=400u
+  meas tran sleep_early avg i(vddm) from=290u to=300u
+  meas tran sleep_array avg i(vddc) from=390u to=400u
+  meas tran sleep_vrd avg i(vvrd) from=390u to=400u
+  meas tran sleep_vref avg i(vvref) from=390u to=400u
+  meas tran vddp_end find v(xmacro.vddp) at=400u
+  meas tran vrd_internal_end find v(xmacro.vrd_int) at=400u
 
-* Pin currents drawn from the VRD and VREF sources. A pin that returns current to its source passes
-* on current that the macro drew from VDD, which the total already holds, so it counts as none.
-    let i_total_na = -1e9 * macro_late
-    let i_vrd_pin_na = -1e9 * vrd_late
-    let i_vref_pin_na = -1e9 * vref_late
-    let i_pins_na = (i_vrd_pin_na + abs(i_vrd_pin_na)) / 2 + (i_vref_pin_na + abs(i_vref_pin_na)) / 2
-    let i_array_na = -1e9 * array_late
-    let i_periphery_na = i_total_na - i_array_na + i_pins_na
-    let periphery_pct = 100 * i_periphery_na / i_array_na
-    let drift_pct = 100 * (macro_late - macro_early) / macro_late
-    let vddp_mv = 1e3 * vddp_end
-    let vrd_internal_mv = 1e3 * vrd_internal_end
-    echo "i_total_{$state}_na = $&i_total_na"
-    echo "i_array_{$state}_na = $&i_array_na"
-    echo "i_periphery_{$state}_na = $&i_periphery_na"
-    echo "i_vrd_pin_{$state}_na = $&i_vrd_pin_na"
-    echo "i_vref_pin_{$state}_na = $&i_vref_pin_na"
-    echo "periphery_{$state}_pct = $&periphery_pct"
-    echo "drift_{$state}_pct = $&drift_pct"
-    echo "vddp_{$state}_mv = $&vddp_mv"
-    echo "vrd_internal_{$state}_mv = $&vrd_internal_mv"
-    if wrong > 0
-      set figures_missing = 1
-    end
-    if abs(drift_pct) gt $drift_worst
-      let drift_size = abs(drift_pct)
-      set drift_worst = "$&drift_size"
-    end
+  let i_total_idle_na = -1e9 * idle_late
+  let i_array_idle_na = -1e9 * idle_array
+  let i_vrd_pin_idle_na = -1e9 * idle_vrd
+  let i_vref_pin_idle_na = -1e9 * idle_vref
+  let i_pins_idle_na = (i_vrd_pin_idle_na + abs(i_vrd_pin_idle_na)) / 2 + (i_vref_pin_idle_na + abs(i_vref_pin_idle_na)) / 2
+  let i_periphery_idle_na = i_total_idle_na - i_array_idle_na + i_pins_idle_na
+  let drift_idle_pct = 100 * abs(idle_late - idle_early) / abs(idle_late)
+  echo "i_total_idle_{$state}_na = $&i_total_idle_na"
+  echo "i_array_idle_{$state}_na = $&i_array_idle_na"
+  echo "i_periphery_idle_{$state}_na = $&i_periphery_idle_na"
+  echo "i_vrd_pin_idle_{$state}_na = $&i_vrd_pin_idle_na"
+  echo "i_vref_pin_idle_{$state}_na = $&i_vref_pin_idle_na"
+  echo "drift_idle_{$state}_pct = $&drift_idle_pct"
+
+  let i_total_na = -1e9 * sleep_late
+  let i_array_na = -1e9 * sleep_array
+  let i_vrd_pin_na = -1e9 * sleep_vrd
+  let i_vref_pin_na = -1e9 * sleep_vref
+  let i_pins_na = (i_vrd_pin_na + abs(i_vrd_pin_na)) / 2 + (i_vref_pin_na + abs(i_vref_pin_na)) / 2
+  let i_periphery_na = i_total_na - i_array_na + i_pins_na
+  let periphery_pct = 100 * i_periphery_na / i_array_na
+  let drift_pct = 100 * abs(sleep_late - sleep_early) / abs(sleep_late)
+  let vddp_mv = 1e3 * vddp_end
+  let vrd_internal_mv = 1e3 * vrd_internal_end
+  echo "i_total_sleep_{$state}_na = $&i_total_na"
+  echo "i_array_sleep_{$state}_na = $&i_array_na"
+  echo "i_periphery_sleep_{$state}_na = $&i_periphery_na"
+  echo "i_vrd_pin_sleep_{$state}_na = $&i_vrd_pin_na"
+  echo "i_vref_pin_sleep_{$state}_na = $&i_vref_pin_na"
+  echo "periphery_sleep_{$state}_pct = $&periphery_pct"
+  echo "drift_sleep_{$state}_pct = $&drift_pct"
+  echo "vddp_sleep_{$state}_mv = $&vddp_mv"
+  echo "vrd_internal_sleep_{$state}_mv = $&vrd_internal_mv"
+  if drift_idle_pct gt $drift_worst
+    set drift_worst = "$&drift_idle_pct"
+  end
+  if drift_pct gt $drift_worst
+    set drift_worst = "$&drift_pct"
+  end
 
 * shares of the periphery in sleep, each against the array
-    if $mode = 1
-      meas tran switch_a avg @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] from=9u to=10u
-      meas tran switch_b avg @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide] from=9u to=10u
-      let i_switch_na = 1e9 * (abs(switch_a) + abs(switch_b))
-      let i_stacks_na = 0
-      foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-        meas tran wl_stack avg @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] from=9u to=10u
-        meas tran bl_stack avg @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide] from=9u to=10u
-        let i_stacks_na = i_stacks_na + 1e9 * (abs(wl_stack) + abs(bl_stack))
-      end
-      let i_buffers_na = 0
-      foreach stage iso_b_p iso_int_p slp_b_p
-        meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise] from=9u to=10u
-        let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
-      end
-      foreach stage gate_a_p gate_b_p1 gate_b_p2
-        meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise] from=9u to=10u
-        let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
-      end
-      let i_rest_na = i_periphery_na - i_switch_na - i_stacks_na - i_buffers_na - i_pins_na
-      let switch_pct = 100 * i_switch_na / i_array_na
-      let stacks_pct = 100 * i_stacks_na / i_array_na
-      let buffers_pct = 100 * i_buffers_na / i_array_na
-      let pins_pct = 100 * i_pins_na / i_array_na
-      let rest_pct = 100 * i_rest_na / i_array_na
-      echo "switch_{$state}_pct = $&switch_pct"
-      echo "stacks_{$state}_pct = $&stacks_pct"
-      echo "buffers_{$state}_pct = $&buffers_pct"
-      echo "pins_{$state}_pct = $&pins_pct"
-      echo "rest_{$state}_pct = $&rest_pct"
-      echo "i_switch_{$state}_na = $&i_switch_na"
-      echo "i_stacks_{$state}_na = $&i_stacks_na"
-      echo "i_buffers_{$state}_na = $&i_buffers_na"
-      echo "i_pins_{$state}_na = $&i_pins_na"
-      echo "i_rest_{$state}_na = $&i_rest_na"
-      let array_sum = $array_sum + i_array_na
-      set array_sum = "$&array_sum"
-      if i_periphery_na gt $periphery_worst
-        set periphery_worst = "$&i_periphery_na"
-      end
-      if i_switch_na gt $switch_worst
-        set switch_worst = "$&i_switch_na"
-      end
-    end
-   end
+  meas tran switch_a avg @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] from=390u to=400u
+  meas tran switch_b avg @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide] from=390u to=400u
+  let i_switch_na = 1e9 * (abs(switch_a) + abs(switch_b))
+  let i_stacks_na = 0
+  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran wl_stack avg @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] from=390u to=400u
+    meas tran bl_stack avg @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide] from=390u to=400u
+    let i_stacks_na = i_stacks_na + 1e9 * (abs(wl_stack) + abs(bl_stack))
+  end
+  let i_buffers_na = 0
+  foreach stage iso_int_p dummy_gate_p
+    meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise] from=390u to=400u
+    let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
+  end
+  foreach stage iso_b_p slp_b_p gate_a_p gate_b_p1 gate_b_p2
+    meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise] from=390u to=400u
+    let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
+  end
+  let i_rest_na = i_periphery_na - i_switch_na - i_stacks_na - i_buffers_na - i_pins_na
+  let switch_pct = 100 * i_switch_na / i_array_na
+  let stacks_pct = 100 * i_stacks_na / i_array_na
+  let buffers_pct = 100 * i_buffers_na / i_array_na
+  let pins_pct = 100 * i_pins_na / i_array_na
+  let rest_pct = 100 * i_rest_na / i_array_na
+  echo "switch_sleep_{$state}_pct = $&switch_pct"
+  echo "stacks_sleep_{$state}_pct = $&stacks_pct"
+  echo "buffers_sleep_{$state}_pct = $&buffers_pct"
+  echo "pins_sleep_{$state}_pct = $&pins_pct"
+  echo "rest_sleep_{$state}_pct = $&rest_pct"
+  echo "i_switch_sleep_{$state}_na = $&i_switch_na"
+  echo "i_stacks_sleep_{$state}_na = $&i_stacks_na"
+  echo "i_buffers_sleep_{$state}_na = $&i_buffers_na"
+  echo "i_pins_sleep_{$state}_na = $&i_pins_na"
+  echo "i_rest_sleep_{$state}_na = $&i_rest_na"
+  let array_sum = $array_sum + i_array_na
+  set array_sum = "$&array_sum"
+  if i_periphery_na gt $periphery_worst
+    set periphery_worst = "$&i_periphery_na"
+  end
+  if i_switch_na gt $switch_worst
+    set switch_worst = "$&i_switch_na"
   end
 end
+
+echo "alone_wrong_cells = $alone_wrong"
 
 * The periphery's and the switch's sleep current on the worse background, each against the array's
 * own averaged over the two backgrounds, as the standby leakage of the specification is averaged over

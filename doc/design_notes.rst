@@ -163,9 +163,13 @@ Sequencer bench
 
 A reference of the access sequence gives the level of PCH_B, WLE, RDE, WRE, SAE and READY after every edge. Every change of these controls must fall on the edge and in the direction that the reference gives, and their levels are compared a quarter period after each edge and just after reset. A and DIN may move only at edge 0 or in reset. The orderings of the access sequence are checked again from the controls' own edge times. DOUT is compared with a reference copy of the memory at every falling clock edge from edge 5 of a read to edge 4 of the next, and the model's words are compared with the copy at the end. A word whose write was cut by reset while its word-line was open is left out until it is written again.
 
-The reset test keeps RST_N high for two cycles, so that all 26 output bits start unknown, and then resets for three cycles. It counts the output bits that are still unknown just after release and after each of the next four edges, with REQ low and the data inputs unknown.
+The model has the sleep mode too. Its words survive a sleep only if SLP rises while ISO is already high, with PCH_B low and WLE, RDE, WRE and SAE low, and ISO stays high until two periods after SLP falls. SLP rising at any other time, or ISO falling early, makes every word unknown. While ISO is high the model holds precharge on and every word-line at VDD, and drives DOUT low. The sense latch sits on the switched rail, so DOUT is unknown after ISO falls until the next read.
 
-The clean run makes 40760 checks with no failure and leaves no unknown output (``sh tb/seq_bench.sh``). With SAE raised at edge 3 (``tests/faults/seq_sae_early.patch``) the bench counts 5486 failures. Removing the reset of the edge counter alone is not seen, because READY is reset and the next request reloads the counter.
+The bench raises SLEEP at each of the eight edges of a read and of a write, and holds it long enough to reach SLP. Random sleep requests of 1 to 16 cycles start in about one cycle in 50, and they land inside accesses, at idle edges, together with a request and during wakes. Twelve more accesses raise SLEEP at edge 3 and are reset after edge 7, during entry, after the first and fourth edge asleep, or during the wake. The reference gives SLP and ISO after every edge with the other controls, and the bench checks again from the controls' own edges that SLP rises exactly one period after ISO with precharge on and every enable and READY low, that SLP falls at the first edge that sees SLEEP low, that ISO falls with READY exactly two periods after the wake began, and that READY is low whenever ISO or SLP is high. DOUT must be low while ISO is high, and the model's words are compared with the reference copy after every wake and at the end. If SLEEP falls again before SLP has risen, SLP never rises and ISO is released WAKE_CYCLES edges later, as after a wake.
+
+The reset test keeps RST_N high for two cycles, so that all 28 output bits start unknown, and then resets for three cycles. It counts the output bits that are still unknown just after release and after each of the next four edges, with REQ low and the data inputs unknown. After every reset READY stays low for two edges, while ISO is held.
+
+The clean run makes 66720 checks with no failure and leaves no unknown output (``sh tb/seq_bench.sh``). With SAE raised at edge 3 (``tests/faults/seq_sae_early.patch``) the bench counts 4339 failures, and with sleep entry tested ahead of the access sequence, so that SLP rises while an access is under way (``tests/faults/seq_sleep_during_access.patch``), 8527. Removing the reset of the edge counter alone is not seen, because READY is reset and the next request reloads the counter.
 
 A reset in the middle of a write drops WLE, WRE and PCH_B and sets A to 0 at once. In the analog macro this can overlap precharge with a word-line that has not yet returned to VDD, and the word being written is lost. The model sees all controls of one edge together and does not show this race, so the bench treats the interrupted word as unknown.
 

@@ -80,7 +80,9 @@ def start_state(stored=None, latches=True):
     """Initial conditions of a macro instance Xmacro: a zero background, every DOUT low.
 
     `stored` maps a word to the data it starts with instead, its ones at the level {one_start}, which the deck sets.
-    Without `latches` the output latches are left to the operating point, for a macro that starts asleep.
+    The drivers' side of the VRD cut starts at {vrd}, as an awake macro holds it, since the benches start in a reset
+    that holds ISO high and would leave that line wherever the operating point put it.
+    Without `latches` the output latches and that line are left to the deck, for a macro that starts asleep.
     """
     stored = stored or {}
     lines = [HEADER, "* start state of the macro in the benches: zero background but the words listed"
@@ -98,6 +100,7 @@ def start_state(stored=None, latches=True):
     if latches:
         outputs = " ".join(f"v(xmacro.xsa{bit}.hold)=0 v(xmacro.xsa{bit}.hold_b)={{vdd}}" for bit in range(BITS))
         lines.append(f".ic {outputs}")
+        lines.append(".ic v(xmacro.vrd_int)={vrd}")
     lines.append("")
     return "\n".join(lines)
 

@@ -2,19 +2,21 @@
 
 .subckt sram_sleep SLP ISO ISO_INT ISO_B VRD VRD_INT VDDP VDD VSS
 
-* These buffers sit on VDD and leak at full bias in sleep. The device that is off in sleep is thick
-* oxide, or a long thin PMOS where it must be fast at ss, -40 C: there the thick PMOS gives about
-* 5 uA/um, the 0.5 um thin one 38 uA/um for 1.1 nA/um of leakage at ff, 125 C.
+* These buffers sit on VDD and leak at full bias in sleep, so the device that is off in sleep is
+* thick oxide. Where it must be fast at ss, -40 C it is wide: the thick PMOS gives 5 uA/um there and
+* leaks 9 pA/um at ss, 1.08 V, 125 C, a better ratio than the long thin PMOS.
 
 * isolation buffers
+* ISO_B drives about 0.6 pF of cut and off-device gates, and ISO_INT only the clamps, so that both
+* have released well before the first access after a wake uses them.
 XISO_B_N ISO_B ISO VSS VSS sg13_lv_nmos w=2.0u l=0.13u       $ drops the off devices well inside the edge before SLP, leaks only awake
-XISO_B_P ISO_B ISO VDD VDD sg13_lv_pmos w=6.0u l=1.0u        $ about 0.3 pF of cut and off-device gates back on within two periods at ss
-XISO_INT_N ISO_INT ISO_B VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ releases the clamps and the VRD dummy in step with ISO_B
+XISO_B_P ISO_B ISO VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6   $ ISO_B up within about 2 ns at ss
+XISO_INT_N ISO_INT ISO_B VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ releases the clamps within about 1 ns of ISO_B
 XISO_INT_P ISO_INT ISO_B VDD VDD sg13_lv_pmos w=6.0u l=0.13u $ clamps on before SLP rises, leaks only awake
 
 * sleep buffer
 XSLP_B_N SLP_B SLP VSS VSS sg13_hv_nmos w=2.0u l=0.45u
-XSLP_B_P SLP_B SLP VDD VDD sg13_lv_pmos w=4.0u l=0.5u        $ starts the wake, into about 0.1 pF of gate
+XSLP_B_P SLP_B SLP VDD VDD sg13_hv_pmos w=30u l=0.45u ng=3   $ starts the wake, into about 0.1 pF of gate
 
 * gate drive, first section
 * The first section alone charges VDDP from ground, so its width sets the rush current.
@@ -44,7 +46,10 @@ XSWITCH_B VDDP GATE_B VDD VDD sg13_hv_pmos w=320u l=0.45u ng=64   $ the rest, fo
 * 7 % of the 12 um read gate in series.
 XVRD_CUT VRD_INT ISO_B VRD VSS sg13_lv_nmos w=160u l=0.13u ng=16
 * The cut devices' gates swing by VDD on ISO_B, and their overlap and channel charge lands on the VRD
-* line, about 30 mV on its 7.8 pF at each wake, which the VRD source returns only over some 12 ns.
-* A shorted device on ISO_INT, which falls as ISO_B rises, takes back about the same charge.
-XVRD_DUMMY VRD_INT ISO_INT VRD_INT VSS sg13_lv_nmos w=440u l=0.13u ng=44   $ 320 um left 12 mV at the wake
+* line, 33 to 44 mV on its 7.8 pF at each wake, which the VRD source returns only over some 12 ns.
+* A shorted device on the pin side, whose gate falls as ISO_B rises, takes back about the same charge.
+* It has a driver of its own, because on ISO_INT it held the clamps on into the first read at ss.
+XDUMMY_GATE_N DUMMY_GATE ISO_B VSS VSS sg13_hv_nmos w=8.0u l=0.45u
+XDUMMY_GATE_P DUMMY_GATE ISO_B VDD VDD sg13_lv_pmos w=2.0u l=0.13u   $ on in sleep, leaks only awake
+XVRD_DUMMY VRD DUMMY_GATE VRD VSS sg13_lv_nmos w=440u l=0.13u ng=44   $ 320 um left 12 mV at the wake
 .ends sram_sleep
