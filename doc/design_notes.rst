@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes keep the sizing runs of the cell and every design failure met so far, with its cause and fix. Each figure names its bench and corner (``signoff sim signoff/sram.toml BENCH --corner C``, or ``signoff/sram_core.toml`` for ``column``). The cell, hold and leakage benches run on the schematic cell. Since the core was drawn, ``func``, ``read``, ``write``, ``standby`` and ``column`` run on its extraction with the periphery on the schematic, and a line says so where a figure is older.
+These notes keep the sizing runs of the cell and every design failure met so far, with its cause and fix. Each figure names its bench and corner (``signoff sim signoff/sram.toml BENCH --corner C``, or ``signoff/sram_core.toml`` for ``column``). The cell, hold and leakage benches run on the schematic cell. Since the core was drawn, ``func``, ``read``, ``write``, ``standby``, ``sleep``, ``wake`` and ``column`` run on its extraction with the periphery on the schematic, and a line says so where a figure is older.
 
 Cell sizing
 -----------
@@ -71,6 +71,8 @@ These are from ``column`` on the extracted core (column 15, an edge column, with
 
 The offset is found by bisection in ``sa_offset``: seven halvings of a 80 mV window with ``alterparam`` and ``reset`` in one mismatch sample, then a check of either end that the search ran into. With the first sizes its sigma over 50 samples was 8.63 mV at ff, over the 8 mV budget, because at ff the latch NMOS's mismatch reaches the input undivided. The latch NMOS went from 2.0/0.4 to 3.0/0.4 um, the tail from 0.6/0.13 to 0.6/0.2 um, and the set and clear inverters to twice minimum to keep SAE to DOUT at 0.788 ns at ss. The sigma is now 5.32, 4.74 and 7.30 mV at tt, ss and ff (50 samples each, row sense_offset, in the CI run of commit ac680fb).
 
+For the sleep mode the StrongARM latch and its reset moved to VDD, the tail got a 2 um cut on ISO_B, and the output stage became a NOR with ISO (section Retention sleep). The sigma is 5.72, 5.00 and 7.29 mV at tt, ss and ff after the change (CI run of commit e2c7d7b), against 5.32, 4.74 and 7.30 mV before.
+
 Core layout
 -----------
 
@@ -90,12 +92,98 @@ The read current row uses this arithmetic. The column is 40.7 fF at ss (``column
 Word-line driver
 ----------------
 
-The first driver took 1.33 ns at tt and 2.51 ns at ss to bring the far end of a row within 10 mV of VRD, against a 0.5 ns target (``wordline``). Its interlock cost four gate stages before the transmission gate opened, the gate's NMOS had only 0.65 V of drive at the read level, and the 1.5 kOhm source of VRD returned the word-line's charge only over about 1 ns. RP is now driven one stage after PUG, the transmission gate's NMOS is 12 um wide, and the macro holds 7.8 pF of MIM (four 36 x 36 um capacitors, 5184 um2) on its VRD line. Settling is 0.53 ns at tt, 0.90 ns at ss and 0.39 to 0.64 ns at the other corners. The wide NMOS dropped an 81 mV undershoot onto the word-line at release, which flipped a zero being read at sf, 125 C (disturb margin -119 mV). A 9 um dummy NMOS gated by SELB returns that charge, and the undershoot is 21 mV. The costs are 1.23 uA more idle current at ff, 1.32 V, 125 C and about 0.33 pJ more per read at tt. The decoupling MIM is larger than the core, and a lower source impedance for VRD would shrink it.
+The first driver took 1.33 ns at tt and 2.51 ns at ss to bring the far end of a row within 10 mV of VRD, against a 0.5 ns target (``wordline``). Its interlock cost four gate stages before the transmission gate opened, the gate's NMOS had only 0.65 V of drive at the read level, and the 1.5 kOhm source of VRD returned the word-line's charge only over about 1 ns. RP is now driven one stage after PUG, the transmission gate's NMOS is 12 um wide, and the macro holds 7.8 pF of MIM (four 36 x 36 um capacitors, 5184 um2) on its VRD line. Settling is 0.53 ns at tt, 0.90 ns at ss and 0.39 to 0.64 ns at the other corners. The wide NMOS dropped an 81 mV undershoot onto the word-line at release, which flipped a zero being read at sf, 125 C (disturb margin -119 mV). A 9 um dummy NMOS gated by SELB returns that charge, and the undershoot is 21 mV. The costs are 1.23 uA more idle current at ff, 1.32 V, 125 C and about 0.33 pJ more per read at tt. The decoupling MIM is larger than the core, and a lower source impedance for VRD would shrink it. Since the sleep mode the drivers reach VRD through the cut devices of section Retention sleep, and their logic runs from VDDP; settling is 0.95 ns at ss (CI run of commit e2c7d7b).
 
-Standby current of the whole macro
-----------------------------------
+Retention sleep
+---------------
 
-``standby`` takes the idle macro's current from a settled 10 us transient, and the array's share from a lone core in the same state on its own supply. At ff, 1.32 V, 125 C the macro draws 7159 nA, of which the array is 1831 nA and the periphery 5328 nA. At tt it is 42.0 nA (9.6 nA in the array). A copy of the macro with one supply per block put 2913 nA of the ff periphery in the word-line drivers (182 nA a row), 1289 nA in the sense amplifiers, 713 nA in the five control buffers, whose 10 um output PMOS is off at full bias, 227 nA in the decoder and 74 nA in the write drivers. Reducing it is work beyond the specification's leakage row, which compares one cell with one 6T cell.
+In sleep the cells, their bit-lines and word-lines stay on VDD as in standby, and the rest of the periphery runs from a switched rail, VDDP, which a thick-oxide PMOS header opens. SLP opens the header and ISO isolates the always-on nodes from the switched logic. The sequencer raises ISO an edge before SLP and releases it WAKE_CYCLES (2) edges after SLP falls, also after a reset.
+
+==========  ==================================================================================================
+Domain      Contents
+==========  ==================================================================================================
+always on   sram_core; the word-line pull-up, which is also its park device, and the cuts of the word-line's
+            write pull-down and read gate; the write driver's pull-up pair and the cut of its pull-down; the sense
+            amplifier's reference switch and dummies and its StrongARM latch with its reset and tail cut; the
+            clamps; sram_sleep's buffers, the VRD cut and its dummy
+switched    decoder, control buffers, the logic of the word-line drivers, the write drivers' inverters, and the
+            sense amplifiers' latch buffers, output latch and output stage
+==========  ==================================================================================================
+
+The rules of the plan hold at any level of VDDP, because every always-on node reaches the switched logic only through gates. The pull-ups of WL and BL have their source and well on VDD, so a falling VDDP turns them on. Switched nodes are clamped low only: the word-line pull-up's gate, SAE, the precharge gate and DOUT are held low by NMOS clamps on ISO, which need no supply. Every pull-down from WL or BL has an off device on ISO_B in series, thick oxide where the stack would otherwise leak. The precharge buffer gates its first stage with ISO_B, and DOUT is a NOR of the latch and ISO, so neither output stage fights its clamp.
+
+Two pieces are not in the plan's domain table. The StrongARM latch and its reset stay on VDD. On VDDP its nodes fell to ground in sleep, its input pair then tunnelled about 9 nA per amplifier from BL and REF at ff, 1.32 V, 125 C, and their rise at the wake kicked the VREF line by 257 mV through the input gates. On VDD the reset holds every node at VDD in sleep, and the tail, which then holds VDD off alone, is cut by ISO_B. The read gate's PMOS half in each word-line driver has a cut of its own, for the reason given below.
+
+Switch sizing
+~~~~~~~~~~~~~
+
+The switch is sized from single devices at the corners that bound it (``signoff sim signoff/sram.toml switch_devices --corner ss`` and ``--corner ff``, 10 um wide devices, schematic):
+
+=====================  ==================  =================  ==================
+Device                 On, ss, -40 C       Linear, ss, -40 C  Off, ff, 125 C
+                       (uA/um)             (kOhm um)          (pA/um)
+=====================  ==================  =================  ==================
+hv PMOS, L 0.45 um     5.0                 28.7               75
+lv PMOS, L 0.13 um     123                 2.67               11900
+lv PMOS, L 0.5 um      38                  7.8                1070
+lv PMOS, L 1.0 um      21                  14.5               610
+hv NMOS, L 0.45 um     22                  7.2                54
+=====================  ==================  =================  ==================
+
+Three budgets bound the header. Its off-state current must stay under 5 % of the array's current at ff, 1.32 V, 125 C, about 63 nA against the array's mean over a zero and a one background. The whole periphery may draw 25 % of the array at ss, 1.08 V, 125 C as well, where that is only 21 nA and the thick PMOS leaks 9 pA/um. The wake from a rail at ground must finish within 4 ns at ss, 1.08 V, -40 C, and the mean drop across the switch over an access must stay under 30 mV.
+
+The thick PMOS has the best ratio of cold on-current to hot off-current of the PMOS candidates. At the off-state budget at ff it may be up to about 800 um wide, which gives 36 Ohm at ss, -40 C; the thin PMOS at 0.5 um would be 59 um wide, 2.2 mA and 132 Ohm. The thick NMOS footer is better again, but a footer turns every rule round: the switched nodes float up in sleep, so each pull-up of WL and BL would need a gate from the always-on domain, and the precharge gate's low clamp would pull the footer's rail down through the buffer that drives it.
+
+The wake sets the width from below and the periphery's share at ss, 1.08 V, 125 C from above. The switched logic takes a few pC as VDDP returns, much of it as the nodes of the decoder and drivers charge once VDDP passes their thresholds, and at ss, -40 C the thick PMOS gives only 5 uA/um. 560 um met the 4 ns with 0.54 ns to spare and left the periphery at 23.9 % at ss, 1.08 V, 125 C, where 600 um had left it just over 25 %. The header is drawn in two sections. The first, 240 um, opens as soon as SLP falls and alone charges VDDP from ground; at ff, 1.32 V, 125 C it passes about 5 mA, and the VDD pin dips 11.9 mV. The second, 320 um, is driven by a NAND of SLP_B and VDDP itself, so it opens only once VDDP has passed an NMOS threshold, from whatever level a sleep left it at. In sleep SLP_B holds the NAND's stack open, so a rail drifting through mid-rail draws no current through it. The mean drop over an access at ss, 1.08 V, -40 C is 3.3 mV, its peak 33.8 mV (``read``).
+
+The buffers on VDD have thick devices wherever a device is off in sleep, wide where the wake at ss, -40 C needs speed. Thick PMOS of 60 and 30 um pull up ISO_B and SLP_B: at 5 uA/um against 9 pA/um of leakage at ss, 1.08 V, 125 C they do better than the long thin PMOS, whose 1.0 um version gives 21 uA/um for 63 pA/um.
+
+The header's area, from the kit's device cells (``make switch-area``), is 258 um2 for the first section and 341 um2 for the second, 599 um2 in all or 18.8 % of sram_core's 3188 um2. Its gate capacitance is about 0.8 pF (1.3 to 1.5 fF/um, ``switch_devices``). VDDP has no decoupling of its own beyond the periphery's capacitance.
+
+Read level through a sleep
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A single cut device of 160 um sits between the VRD pin, with its 7.8 pF on the pin side, and the drivers' VRD_INT line. Its source sits at VRD, so at ss, -40 C it has only 0.65 V of drive, and the cut costs the word-line's settling about 50 ps at ss (0.95 against 0.90 ns, ``wordline``). In sleep RP falls with VDDP and turns on the read gate's PMOS, which lifted VRD_INT to VDD in the first cut; at the wake the line's 0.3 to 0.4 pF then dumped its charge on the pin. Each driver now cuts its PMOS half with an 8 um device of its own, which costs about 10 ps.
+
+The cut devices' gates still swing by VDD on ISO_B at every entry and wake, and their overlap and channel charge landed on the VRD line: 33 mV at ss and 44 mV at ff at the wake, which the 1.5 kOhm source returns only over some 12 ns. A shorted 440 um device on the pin side, whose gate falls as ISO_B rises, takes back about the same charge. It has a driver of its own: hung on ISO_INT it slowed the clamps' release so much that they held the word-line pull-up partly on through the first read at ss (section Failures met). In ``wake`` the first read after a wake at ss now sees VRD within 1.7 mV of its level at SAE and develops 106 mV of bit-line signal, against 102.6 mV in ``read``, whose ones start at the same standby level.
+
+Sleep current
+~~~~~~~~~~~~~
+
+``standby`` runs the macro on a zero and on a one background. Each run starts from an operating point of the idle macro with the cells held by ``.ic``, idles for 10 us and then sleeps to 400 us, ISO rising an edge before SLP. The idle current is the mean over 9 to 10 us and the sleep current the mean over 390 to 400 us; the windows 5 us and 100 us earlier show the drift. Hot, VDDP is down well inside the run. Cold, it would take far longer, so the cold sleep figures are those of a rail still near VDD, at picoamperes. The array's share comes from a lone core in the same state on its own supply. The shares of the periphery are device currents: the switch's drain current, the top drain current of every WL and BL pull-down stack, the PMOS source current of every stage of sram_sleep, and the current drawn from the VRD and VREF sources. A pin that returns current to its source passes on current drawn from VDD, so it counts as none there. The rest is what is left.
+
+The rows compare the periphery's current on the worse background with the array's mean over the two backgrounds, as the specification averages the standby leakage over stored zero and one. A one background draws about half the array current of a zero background (694 against 1831 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so against a one background alone the periphery is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C.
+
+Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run of commit e2c7d7b, extracted core). The periphery is the worse background's, and its share is against the array's mean:
+
+==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
+Corner          Idle, zero  Sleep, zero  Sleep, one  Array, mean  Periphery    Share       VDDP asleep
+                (nA)        (nA)         (nA)        (nA)         (nA)         (%)         (mV)
+==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
+tt, 27 C        45.9        15.4         8.5         6.19         5.92         95.7        43
+ss, -40 C       2.93        1.53         0.86        0.39         0.83         211         902
+ff, 125 C       7751        2009         870         1263         177.3        14.0        3.1
+fs, -40 C       11.5        3.69         2.49        0.75         2.38         317         694
+sf, 125 C       2270        694          391         488          54.8         11.2        6.0
+ss, 125 C       278         125.1        82.4        83.8         20.0         23.9        13.3
+==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
+
+The shares against the plan's allocation, as a percentage of the array's mean, on a zero background:
+
+==============  =========  ============  ===========  ==========  =========
+Corner          Switch     Pull-down     Buffers      VRD and     The rest
+                (5 %)      stacks (10 %) (3 %)        VREF (5 %)  (2 %)
+==============  =========  ============  ===========  ==========  =========
+ff, 125 C       3.6        0.7           1.9          0           7.8
+ss, 125 C       7.9        0.6           1.6          0.1         13.5
+==============  =========  ============  ===========  ==========  =========
+
+The rest is over its allocation at both corners. A listing of every periphery device's current drawn from VDD at ss, 1.08 V, 125 C, on a copy of the deck, put most of it in the junctions of the reference nodes' dummy access devices, which stand in their wells on VDD as the column's access devices do and return about 7 nA through the VREF pin, then in the StrongARM's cut tail stack and in the word-line pull-ups, which feed their rows' leakage. The switch's share at ss, 1.08 V, 125 C is above its 5 %, and its row holds at ff only, as the plan sets it. Cold, the currents are picoamperes and the rail has not fallen within the run; there the periphery draws more than the array, whose cells leak almost nothing.
+
+Idle current
+~~~~~~~~~~~~
+
+Before the sleep mode the idle macro drew 7159 nA at ff, 1.32 V, 125 C, of which the array was 1831 nA. A copy of the macro with one supply per block put 2913 nA of the periphery in the word-line drivers (182 nA a row), 1289 nA in the sense amplifiers, 713 nA in the five control buffers, whose 10 um output PMOS is off at full bias, 227 nA in the decoder and 74 nA in the write drivers. The sleep mode does not change the idle current much: the always-on cut devices, clamps and dummy add a little, and ``standby`` gives 7751 nA idle at ff on a zero background in the CI run of commit e2c7d7b.
 
 Crossings of the ranges
 -----------------------
@@ -113,6 +201,17 @@ fs_high     ``func``: 0 wrong bits (607 s of one thread)
 ==========  ==========================================================================================
 
 The offsets are the nominal amplifier's systematic offset, since the crossings run without mismatch. The narrowest case is the word-line's settling at ss_cap_min, 0.906 ns against the project's 1.0 ns, and the column's 118.9 mV at ss, which the best-case passives barely move (118.90 against 118.94 mV): the extracted wire is plain capacitance, which the kit's passive corner does not scale, and the junctions follow the transistors' corner.
+
+The table above predates the retention sleep mode, whose cut devices sit in the word-line driver, the write driver and the sense amplifier; those crossings have not been run again on the present blocks. Only the wake bench (schematic of the whole macro, cosimulated sequencer) was run at the four corners on the tree of commit e2c7d7b with the sleep block as committed, 2026-12-25, with ``signoff sim sweeps/crossings.toml wake --corner C --samples 0``, one thread each. Every row was met; the worst of the three VDDP starts is given:
+
+==========  ==========================================================================================
+Corner      Wake figures (worst of VDDP starting at 0, 0.35 and 0.7 V)
+==========  ==========================================================================================
+ss          wake 3.460 ns (at most 4); VDD dip 2.95 mV; lowest WL 5.97 mV and BL 0.45 mV below VDD; DOUT 2.69 mV; 0 errors
+ff_low      wake 2.019 ns; VDD dip 6.21 mV; WL 1.62 mV, BL 0.43 mV; DOUT 4.51 mV; 0 errors
+ss_cap_min  wake 3.454 ns; VDD dip 2.96 mV; WL 6.00 mV, BL 0.46 mV; DOUT 2.69 mV; 0 errors
+ff_cap_max  wake 1.385 ns; VDD dip 11.86 mV; WL 2.13 mV, BL 0.48 mV; DOUT 6.32 mV; 0 errors
+==========  ==========================================================================================
 
 Model of the read and retention
 -------------------------------
@@ -134,19 +233,19 @@ offset referrals, delays      ``model_sa``: bisection, one device moved by three
 hold balance                  ``model_hold``: forced-ST sweeps, each threshold +-1 sigma  schematic cell
 ============================  ==========================================================  =====================
 
-The transistor read and the model agree within 4.1 % (model against extracted transistors, from the CI run of commit 0e9497d, whose figures equal those of ``signoff sim signoff/sram.toml model`` at each corner):
+The transistor read and the model agree within 4.2 % (model against extracted transistors, from the CI run of commit e2c7d7b; the CI run of 0e9497d, before the sleep mode, gave at most 4.1 %):
 
 ======  ============  =================  ======  ===========  ===========  ========
 Corner  Model (mV)    Extracted (mV)     Error   Margin (mV)  Access (ns)  CPU (s)
 ======  ============  =================  ======  ===========  ===========  ========
-tt      175.9         177.8              1.0 %   68.4         1.01         174
-ss      106.1         107.2              1.1 %   35.2         1.74         205
-ff      256.9         267.9              4.1 %   104.7        0.75         158
-fs      128.7         129.2              0.4 %   45.9         1.22         193
-sf      243.5         251.7              3.3 %   102.3        1.09         181
+tt      175.5         177.7              1.2 %   68.5         1.08         95
+ss      105.3         106.8              1.5 %   35.0         1.85         89
+ff      256.7         268.0              4.2 %   105.2        0.80         79
+fs      126.5         129.2              2.1 %   45.0         1.46         94
+sf      243.1         251.6              3.4 %   102.4        1.17         88
 ======  ============  =================  ======  ===========  ===========  ========
 
-The offset sigma from the model is 5.74, 5.07 and 7.20 mV at tt, ss and ff, against 5.32, 4.74 and 7.30 mV over 50 samples (row sense_offset).
+The offset sigma from the model is 5.63, 5.01 and 7.00 mV at tt, ss and ff, against 5.72, 5.00 and 7.29 mV over 50 samples (row sense_offset), in the same run.
 
 The model's one falls 7 to 16 mV further than the extracted one and its zero 4 to 8 mV further, because the schematic cell draws about a quarter more charge when its word-line falls than the extracted cell does. Most of this cancels in the signal. The model's access time is the sense-limited time. The macro fires SAE at a fixed edge, so its access time is set by the sequencer (``read``, 4.12 to 4.22 ns).
 
@@ -180,15 +279,17 @@ The sequencer goes through the kit's stock OpenROAD flow with sg13g2_stdcell (``
 
 With inputs allowed up to half the period, the decode of REQ into the enables of the 20 address and data registers missed setup by 107 ps at the slow corner, and the flow's repair could not recover it. That is why the interface is registered on both sides.
 
-The routed layout is timed in OpenSTA once with each Liberty file, on the flow's extracted parasitics (``sh flow/run.sh``, 2026-12-25):
+With the sleep ports the idle branch of the sequencer is tested before the sleep branch, because READY and ISO are never high together, and otherwise ISO joined the decode of REQ and left only 0.057 ns of setup slack.
+
+The routed layout is timed in OpenSTA once with each Liberty file, on the flow's extracted parasitics (``flow`` in the CI run of commit e2c7d7b):
 
 =====================================================  ==============  ======
 Figure                                                 Value           Corner
 =====================================================  ==============  ======
-Worst setup slack (REQ to the A[2] register)           0.108 ns        slow
-Worst hold slack (DIN[2] register to its port)         0.165 ns        fast
+Worst setup slack (REQ to the DIN[6] register)         0.137 ns        slow
+Worst hold slack (SAE register to its port)            0.165 ns        fast
 Router DRC, antenna, slew, capacitance, fanout         0               both
-Standard cells, fill aside                             158, 2859 um2
+Standard cells, fill aside                             196, 3358 um2
 =====================================================  ==============  ======
 
 Simulation time
@@ -214,6 +315,8 @@ the same with ``xtrtol=7``                             687        89.53 mV, 10.9
 =====================================================  =========  =================================================
 
 The figures are the bit-line signal, the one and zero margins, the access time and the read energy. The ss pair ran before the bit-line shield and the new word-line driver. No figure moved by more than 0.2 mV, 7 ps or 0.004 pJ, under a tenth of its margin. The CPU times were taken with other runs on the machine and vary by about a third with its load. On the final design ``func`` took 701 s at tt and 685 s at ss, and ``read`` 686 to 699 s.
+
+The sleep mode added three benches on the whole macro. In the CI run of commit e2c7d7b, with eight runs at a time on eight cores, each corner's ``sleep`` took 356 to 389 s of wall time, each ``wake`` run 73 to 101 s, and each ``standby`` run 289 to 344 s, against 452 to 489 s for ``func``. ``sleep`` stops its clock for 5 us of the sleep and lets the step grow to 10 ns there, and ``standby`` spends most of its time on the operating points that start its two runs.
 
 A deck of a ``signoff sim`` run can be rerun alone in a copy of its run folder (``run.sp`` and ``cells.spice``), with the kit's ``.spiceinit`` beside it and ``PDK=ihp-sg13g2`` in the environment. The kit's ``.spiceinit`` loads its OSDI models through ``$PDK``, so a shell whose ``PDK`` names another kit runs the deck without them and ngspice stops on the first MOS model.
 
@@ -267,3 +370,33 @@ Sequencer missed setup at the slow corner
 
 A one lost under mismatch at tt, 1.32 V, -40 C
     Cause: the hold bench's transient started under ``uic``, so the supply and the parked word-line and bit-line stepped from 0 V in the first time step, and the solver settled each latch wherever its Newton iteration landed. Three of 50 samples (9, 28 and 32) ended the 50 ms transient with the one at VSS (margin -1871 mV, row figure -1388.9 mV), while the DC current balance kept each of them at about 950 mV. A copy of sample 9's deck, run outside signoff with the kit's model set-up, showed ST at 0.2 mV at the first time point (100 ns) and nothing after. Fix: the transient starts from an operating point with the written levels held by ``.ic``, and the supply is up from the start. Sample 9 then settles at 952 mV, and at tt every sample's transient level is within 0.3 mV of its DC level; the row gives 205.7 mV at tt (``signoff sim signoff/sram.toml hold --corner tt``). The cell and leakage benches started the same way and now start the same way as the hold bench; at tt their figures moved by at most 0.22 mV, and the leakage ratio not at all. The row keeps tt. In the CI run of commit 5d9bc2a every hold run's transient level is within 2.1 mV of its DC level. The crossings above were made with the old start and have not been run again.
+
+Read gates lifted the VRD line in sleep
+    Cause: in the first cut of the sleep mode every read gate's PMOS reached VRD through the single cut device. RP falls with VDDP, so in sleep all sixteen PMOS were on and lifted the drivers' side of the cut to VDD, and at the wake that line's charge landed on the VRD pin: 41 mV at ff, 1.32 V, 125 C (``wake``). Fix: each driver cuts its PMOS half with an 8 um device on ISO_B, so the shared line stays near VRD through a sleep.
+
+Cut devices' gate charge stepped VRD at every wake
+    Cause: with the line held, the cut devices' overlap and channel charge still landed on the VRD line as ISO_B rose, 33 mV at ss and 44 mV at ff, and the 1.5 kOhm source returns it only over some 12 ns. A first read after a wake at ss then saw VRD 10 mV high at SAE. Fix: a shorted 440 um device whose gate falls as ISO_B rises takes back that charge; 320 um left 12 mV.
+
+VRD dummy held the clamps on into the first read
+    Cause: the dummy's 440 um of gate first hung on ISO_INT, and ISO_B was pulled up by a 6 um thin PMOS of 1.0 um length against about 0.6 pF of cut and off-device gates. At ss, -40 C ISO_INT then fell some 5 ns after ISO, and the clamp on the word-line pull-up's gate held the pull-up partly on while the first read's word-line fell. In the CI run of commit 31cdad3 ``read`` gave 95.5 mV of bit-line signal at ss against the specification's 100 mV; without the dummy the same deck gave 100.4 mV. Fix: the dummy sits on the pin side with a driver of its own, and ISO_B and SLP_B are pulled up by thick PMOS of 60 and 30 um, which leak less at ss, 1.08 V, 125 C than the thin ones did. ``read`` gives 102.6 mV at ss.
+
+Wake too slow at ss, -40 C
+    Cause: the first sleep block drove the switch through thick-oxide inverters of a few um, whose PMOS gives about 5 uA/um at ss, 1.08 V, -40 C, and opened its second section through a slow NAND. SLP_B took 1.3 ns to rise, the first section's gate about 1 ns to fall, and VDDP stalled near 0.75 V while the switched logic's nodes charged, so VDDP came within 30 mV of VDD 7.2 ns after SLP fell. Fix: wider pull-ups on SLP_B, a 24 um thick NMOS on each section's gate, and a thin NMOS on VDDP in the second section's NAND so that it opens at a lower VDDP when cold. The StrongARM's move to VDD took its nodes off the rail as well. The wake is 3.46 ns.
+
+Sense amplifier's input pair tunnelled in sleep and kicked VREF at the wake
+    Cause: with the StrongARM on VDDP its nodes fell to ground in sleep under input gates held at VDD and VREF. The pairs tunnelled 146 nA at ff, 1.32 V, 125 C, more than half the periphery's sleep current, and at the wake their nodes rose under the gates and kicked the VREF line by 257 mV. At ff a first read after a wake from VDDP at ground then read eight ones as zeros, their reference sampled 59 mV above VREF. Fix: the StrongARM latch and its reset on VDD, which hold every node at VDD in sleep, with the tail cut by ISO_B, since it then held VDD off alone and leaked 15 nA per amplifier.
+
+Thin pull-down cuts leaked in sleep
+    Cause: a word-line's write pull-down behind a thin 3 um cut still leaked 6 nA at ff, 1.32 V, 125 C, 93 nA over the rows. Fix: thick-oxide cuts in the word-line and bit-line pull-down stacks, 9 nA over all 32 stacks.
+
+Sleep-current bench started the rail at VDD
+    Cause: the bench's start state held the sense amplifiers' output latches with ``.ic`` at their levels on VDD, which lifted VDDP through their wells at the operating point. At ss, 1.08 V, 125 C the rail then fell only to 0.64 V in 10 us, and the share of the periphery read 35 % instead of 25. Fix: the output latches are left to the operating point.
+
+Sleep-current bench hung on a cold operating point
+    Cause: at ss, -40 C the operating point of the sleeping macro, whose VDDP nodes are held by femtoamperes, failed gmin stepping and ran source stepping for more than 15 minutes in the CI run of commit 31cdad3. Fix: each run starts from the idle macro's operating point and enters sleep at 10 us.
+
+Model's offset search stopped on a balanced latch
+    Cause: in the CI run of commit 31cdad3 the model's sense bench at ss brought the input within a fraction of a millivolt of the offset with one latch device moved, and the latch stayed balanced until SAE fell, which the search counted as a failure, as ``sa_offset`` once did. Fix: once the window is down to 10 mV, a balanced latch is taken as the offset, as in ``sa_offset``.
+
+Wake bench's operating point failed cold
+    Cause: with VDDP held at ground at ss, -40 C, the nodes of the switched logic are tied by nothing but femtoampere leakage, and ngspice's operating point ran into a singular matrix. Fix: 1 TOhm from every node to ground in that bench (``rshunt``), which moves no node by more than a microvolt over its 22 ns.

@@ -1,13 +1,13 @@
 # nelta-cache
 
-nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the L1 data cache of a small embedded processor. It is built around a loadless four-transistor cell that keeps its data by leakage, so its standby current stays below that of a 6T array when hot. The analog macro is hand-written SPICE on the kit's devices, and a SystemVerilog sequencer runs each access in eight cycles of a 500 MHz clock.
+nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the L1 data cache of a small embedded processor. It is built around a loadless four-transistor cell that keeps its data by leakage, so its standby current stays below that of a 6T array when hot. The analog macro is hand-written SPICE on the kit's devices, and a SystemVerilog sequencer runs each access in eight cycles of a 500 MHz clock. In retention sleep the cells stay on VDD and the rest of the periphery is switched off by a thick-oxide header.
 
 ```
- CLK REQ WE ADDR[3:0] WDATA[15:0]
+ CLK REQ WE ADDR[3:0] WDATA[15:0] SLEEP
         |
-  +-----v------+ A[3:0], DIN[15:0], PCH_B, WLE, RDE, WRE, SAE
+  +-----v------+ A[3:0], DIN[15:0], PCH_B, WLE, RDE, WRE, SAE, SLP, ISO
   | sram_seq   |------------------------------------------+
-  | (RTL)      |                                          |
+  | (RTL)      |         SLP, ISO -> sram_sleep -> VDDP   |
   +------------+        sram_macro                        v
         +-------------+  +------------------------------------------+
  A[3:0]>| sram_decoder|->| 16 x sram_wldrv -> WL[15:0]              |
@@ -24,23 +24,23 @@ nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the 
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a fresh clone of commit 94aa6da with an empty HOME, 2026-12-25, which ended SIGNOFF PASS for both configurations, sram and sram_core. The run of commit 5d9bc2a, whose figures the datasheet gives, and two earlier runs, on commit ac680fb (before the model, the sequencer's bench and the flow were added) and on commit 0e9497d (before the hold, cell and leakage benches started their transients from an operating point), gave the same worst figures for every row that they shared, to the digits printed here. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
+Every figure below comes from one run of `.ci/run` on a fresh clone of commit e2c7d7b with an empty HOME, 2026-12-25, the first with the retention sleep mode in its final circuits. Every row of both configurations was met in that run; sram ended SIGNOFF FAIL only because the patch of one planted fault (a narrow word-line gate) no longer applied to the changed word-line driver, and sram_core ended SIGNOFF PASS. The patch has been regenerated since, and the final commit's own run is named in the datasheet's list of runs. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers, sleep block) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
 
 | Row of the specification | Limit | Figure | Worst at | Netlist | Status |
 |---|---|---|---|---|---|
 | Checkerboard and inverse, nearest and farthest words, typical | 0 bits | 0 bits | tt | extracted | met |
 | The same at every corner | 0 bits | 0 bits | all five corners | extracted | met |
-| Read access, word-line edge to valid data | at most 6 ns | 4.22 ns | sf | extracted | met |
-| Bit-line signal at sense enable | at least 100 mV | 102.4 mV | ss | extracted | met |
+| Read access, word-line edge to valid data | at most 6 ns | 4.34 ns | ss | extracted | met |
+| Bit-line signal at sense enable | at least 100 mV | 102.6 mV | ss | extracted | met |
 | Hold margin in standby | at least 120 mV | 161.0 mV | ss, -40 C, 1.08 V | schematic | met |
 | Hold margin, mean minus three sigma, 50 samples | at least 60 mV | 145.8 mV | fs, -40 C | schematic | met |
 | Standby leakage against the 6T cell | at most 75 % | 68.9 % | ff, 1.32 V, 125 C | schematic | met |
 | Standby leakage, stretch | at most 55 % | 68.9 % | ff, 1.32 V, 125 C | schematic | missed (stretch, gates nothing) |
-| Read energy per 16-bit access | at most 5 pJ | 3.11 pJ | tt | extracted | met |
-| Model's bit-line signal against the transistors | at most 15 % | 4.1 % | ff | model against extracted | met |
-| Sequencer bench failures | 0 | 0 (40760 checks) | | RTL | met |
+| Read energy per 16-bit access, supply switch included | at most 5 pJ | 3.15 pJ | tt | extracted | met |
+| Model's bit-line signal against the transistors | at most 15 % | 4.2 % | ff | model against extracted | met |
+| Sequencer bench failures | 0 | 0 (66720 checks) | | RTL | met |
 | Unknown outputs after reset | 0 | 0 | | RTL | met |
-| Setup slack of the routed sequencer, 5 % derate | at least 0 ns | 0.108 ns | slow corner | routed | met |
+| Setup slack of the routed sequencer, 5 % derate | at least 0 ns | 0.137 ns | slow corner | routed | met |
 | Hold slack of the routed sequencer, 5 % derate | at least 0 ns | 0.165 ns | fast corner | routed | met |
 | Routing and rule violations of the routed sequencer | 0 | 0 | | routed | met |
 
@@ -48,7 +48,7 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | Figure | Worst at | Netlist |
 |---|---|---|---|---|
-| Model's sense margin: half a three-sigma weak cell's signal less three offset sigmas | at least 10 mV | 35.2 mV | ss | model |
+| Model's sense margin: half a three-sigma weak cell's signal less three offset sigmas | at least 10 mV | 35.0 mV | ss | model |
 | Bit-line signal of word 15, column 15, on the core alone (sram_core) | at least 100 mV | 118.9 mV | ss | extracted |
 | Wrong DOUT bits over the read bench's six reads | at most 0 | 0 | all five corners | extracted |
 | Standby level of the read bench's ones below V_M + 120 mV | at least 0 mV | 15.3 mV | ff | extracted |
@@ -59,20 +59,38 @@ Rows of the project's own, from the same run:
 | Written zero in every one of 50 samples, 13 ns after the pulse | at most 108 mV | 0.00002 mV | fs, -40 C, 1.08 V | schematic |
 | Read current, mean minus three sigma, 50 samples | at least 1.7 uA | 7.23 uA | ss, 1.08 V, -40 C | schematic |
 | Read disturb in every one of 50 samples | at least 100 mV | 335.8 mV | sf, 1.08 V, 125 C | schematic |
-| Sense offset sigma, 50 samples | at most 8 mV | 7.30 mV | ff | schematic |
+| Sense offset sigma, 50 samples | at most 8 mV | 7.29 mV | ff | schematic |
 | Sense decisions 40 to 50 mV either side of the reference | 0 wrong | 0 | all five corners | schematic |
-| Word-line at the far end within 10 mV of VRD | at most 1 ns | 0.896 ns | ss | schematic |
-| Word-line back at VDD after WLE falls | at most 2 ns | 0.846 ns | ss | schematic |
-| Dip of an unselected word-line | at most 50 mV | 3.3 mV | ff | schematic |
-| Read disturb through the word-line driver's release | at least 100 mV | 197.2 mV | sf | schematic |
-| Bit-line fall of a write | at most 2 ns | 0.376 ns | ss | schematic |
+| Word-line at the far end within 10 mV of VRD | at most 1 ns | 0.952 ns | ss | schematic |
+| Word-line back at VDD after WLE falls | at most 2 ns | 0.884 ns | ss | schematic |
+| Dip of an unselected word-line | at most 50 mV | 4.1 mV | ff | schematic |
+| Read disturb through the word-line driver's release | at least 100 mV | 201.6 mV | sf | schematic |
+| Bit-line fall of a write | at most 2 ns | 0.599 ns | sf | schematic |
 | Leakage of a disabled write driver | at most 100 nA | 7.1 nA | ff | schematic |
+| Sleep: wrong DOUT bits over the reads before and after a sleep | at most 0 | 0 | all five corners | extracted |
+| Sleep: cells of the checkerboard lost | at most 0 | 0 | all five corners | extracted |
+| Sleep: word-line under VDD, from ISO's rise to the first access after the wake | at most 50 mV | 2.1 mV | ff | extracted |
+| Sleep: bit-line under VDD, the same window | at most 50 mV | 0.73 mV | ff | extracted |
+| Sleep: DOUT while ISO is high | at most 100 mV | 28.0 mV | ss | extracted |
+| Sleep: dip at the VDD pin, fed through 2 Ohm with 10 pF | at most 50 mV | 9.5 mV | ff | extracted |
+| Sleep: VDDP at the end of the sleep | at most 100 mV | 1.8 mV | ff | extracted |
+| Wake from VDDP at 0, 35 and 70 % of VDD: cells lost | at most 0 | 0 | all five corners | extracted |
+| Wake: word-line under VDD | at most 50 mV | 6.0 mV | ss, from 0 V | extracted |
+| Wake: bit-line under VDD | at most 50 mV | 0.48 mV | ff, from 70 % | extracted |
+| Wake: DOUT while ISO is high | at most 100 mV | 6.3 mV | ff, from 0 V | extracted |
+| Wake: dip at the VDD pin | at most 50 mV | 11.9 mV | ff, from 0 V | extracted |
+| Wake: SLP's fall to VDDP within 30 mV of VDD | at most 4 ns | 3.46 ns | ss, from 0 V | extracted |
+| Standby bench's lone core on the macro's background | at most 0 cells | 0 | all five corners | extracted |
+| Standby and sleep currents settled | at most 1 % | 0.009 % | ss, 1.08 V, 125 C | extracted |
+| Periphery's sleep current against the array's mean over a zero and a one background | at most 25 % | 23.9 % (ff: 14.0 %) | ss, 1.08 V, 125 C | extracted |
+| Supply switch's off-state current against the same | at most 5 % | 3.6 % | ff, 1.32 V, 125 C | extracted |
+| Mean drop across the supply switch over a read and over a write | at most 30 mV | 3.3 mV | ss | extracted |
 
-The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at the latch decision. In the same run the smallest were 22.9 mV for a one (ff) and 56.0 mV for a zero (ss). The idle macro draws 7159 nA at ff, 1.32 V, 125 C (1831 nA in the array, 5328 nA in the periphery) and 42.0 nA at tt, from `signoff sim signoff/sram.toml standby` at each corner on the extracted core. CI runs no row on that bench, so it is a figure only.
+The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at the latch decision. In the same run the smallest were 24.8 mV for a one (ff) and 56.1 mV for a zero (ss), and the peak drop across the supply switch was 47.4 mV (ff). The idle macro draws 7751 nA at ff, 1.32 V, 125 C on a zero background (1831 nA in the array) and 45.9 nA at tt. Asleep it draws 2009 nA at ff (870 nA on a one background) and 15.4 nA at tt (`standby`, now run by CI at every corner). The periphery's sleep share is taken against the array's mean over the two backgrounds, as the specification averages the cell's leakage over stored zero and one; against a one background alone it is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C (design notes, section Retention sleep).
 
-The whole of `.ci/run` took 1984 s of wall time on 8 cores and 12526 s of CPU (207 min 27 s user and 79 s system, summed over every process that it waited for), with no other work on the machine. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable and a missing substrate tie) were each caught in that run.
+The whole of `.ci/run` took 1784 s of wall time on 8 cores and 13216 s of CPU (218 min 44 s user and 88 s system, summed over every process that it waited for), with no other work on the machine. The planted faults (a thin-oxide cell driver, an early sense enable, a sleep entered while an access is under way, and a missing substrate tie) were each caught in that run; the fourth circuit fault, a narrow word-line gate, did not apply and is caught on the final commit (datasheet, section Runs).
 
-`signoff run --release` ran once on each configuration in the clone of 0e9497d after its CI run, 2026-12-25. sram_core ended SIGNOFF PASS and sram ended SIGNOFF PASS, with the same figures. The stretch row was printed as missed, and stretch rows gate nothing. It has not been run again since; the later commits change the start of three benches' transients and tidy the model's code. In the CI run of 94aa6da `func` took about 650 to 870 s of wall time per corner (from the times at which each corner's deck was written and its log last written), with other runs sharing the eight cores. A lone run on an idle machine took 701 s at tt (design notes, section Simulation time).
+`signoff run --release` last ran on commit 0e9497d, before the sleep mode, and has not been run since. In the CI run of e2c7d7b `func` and `read` took 452 to 489 s of wall time per corner, `sleep` 356 to 389 s, each `wake` run 73 to 101 s and each `standby` run 289 to 344 s, with eight runs sharing the eight cores.
 
 ## Commands
 
@@ -84,6 +102,17 @@ The sequencer's bench and reset test in Icarus, and the sequencer through the ki
 
     make seq
     make flow
+
+The retention sleep through the cosimulated sequencer, the wakes from set levels of VDDP, and the idle and sleep current share by share, at one corner:
+
+    make cosim layout && signoff sim signoff/sram.toml sleep --corner ff
+    signoff sim signoff/sram.toml wake --corner ss
+    signoff sim signoff/sram.toml standby --corner ff
+
+The per-um figures of the switch's candidate devices, and the switch's area from the kit's device cells:
+
+    signoff sim signoff/sram.toml switch_devices --corner ss
+    make switch-area
 
 The model against a transistor read of the extracted core, at one corner:
 
