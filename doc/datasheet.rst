@@ -113,7 +113,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V,
 Characteristics
 ---------------
 
-Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit e2c7d7b, 2026-12-25 (CI run E below), the first with the retention sleep mode in its final form. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
+Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit e2c7d7b, 2026-12-25 (CI run E below), the first with the retention sleep mode in its final form; CI run F, on commit 43712c8 with the same circuits, gave the same figure in every row. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
 
 Read
 ~~~~
@@ -216,7 +216,7 @@ Idle macro, zero background                          45.9 nA      tt            
 Sleeping macro, zero background                      15.4 nA      tt                                extracted
 ===================================================  ===========  ===================  ===========  =========
 
-The cell leakage misses the stretch goal of 55 %. Most of the idle current is in the periphery, which the sleep mode switches off. The array's own current depends on the data: a one background draws 695 nA at ff, 1.32 V, 125 C against 1831 nA for zeros, so the periphery's share is taken against the mean of the two, as the specification averages the cell's leakage over stored zero and one. Against a one background alone the periphery is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C. At tt the sleeping periphery, 5.9 nA, is about as large as the array's 6.2 nA mean, and cold both are a few nanoamperes or less.
+The cell leakage misses the stretch goal of 55 %. Most of the idle current is in the periphery, which the sleep mode switches off. The array's own current depends on the data: a one background draws 695 nA at ff, 1.32 V, 125 C against 1831 nA for zeros, so the periphery's share is taken against the mean of the two, as the specification averages the cell's leakage over stored zero and one. Against a one background alone the periphery is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C, over the 25 % budget, and the switch 6.6 % at ff, over its 5 %; that reading stays open until the plan's meaning is settled. At tt the sleeping periphery, 5.9 nA, is about as large as the array's 6.2 nA mean, and cold both are a few nanoamperes or less.
 
 ======  ============  ============  ============  ============  ==========  ===========  ============
 Corner  Idle, zero    Sleep, zero   Sleep, one    Array, mean   Periphery   Share (%)    VDDP asleep
@@ -298,5 +298,6 @@ CI run B      ``.ci/run`` on a fresh clone of commit 0e9497d with an empty HOME,
 CI run C      ``.ci/run`` on a fresh clone of commit 5d9bc2a with an empty HOME, 2026-12-25
 CI run D      ``.ci/run`` on a fresh clone of commit 94aa6da with an empty HOME, 2026-12-25: the same worst figure of every row, and the same read figures at each corner, as CI run C
 CI run E      ``.ci/run`` on a fresh clone of commit e2c7d7b with an empty HOME, 2026-12-25, the retention sleep mode in its final circuits: every row met, one planted fault's patch no longer applied
+CI run F      ``.ci/run`` on a fresh clone of commit 43712c8 with an empty HOME, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, and the same figure in every row as CI run E
 make plots    ``make plots`` on the tree of commit e2c7d7b, 2026-12-25: the circuits, benches and model of CI run E
 ============  ===================================================================================

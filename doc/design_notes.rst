@@ -152,7 +152,7 @@ Sleep current
 
 ``standby`` runs the macro on a zero and on a one background. Each run starts from an operating point of the idle macro with the cells held by ``.ic``, idles for 10 us and then sleeps to 400 us, ISO rising an edge before SLP. The idle current is the mean over 9 to 10 us and the sleep current the mean over 390 to 400 us; the windows 5 us and 100 us earlier show the drift. Hot, VDDP is down well inside the run. Cold, it would take far longer, so the cold sleep figures are those of a rail still near VDD, at picoamperes. The array's share comes from a lone core in the same state on its own supply. The shares of the periphery are device currents: the switch's drain current, the top drain current of every WL and BL pull-down stack, the PMOS source current of every stage of sram_sleep, and the current drawn from the VRD and VREF sources. A pin that returns current to its source passes on current drawn from VDD, so it counts as none there. The rest is what is left.
 
-The rows compare the periphery's current on the worse background with the array's mean over the two backgrounds, as the specification averages the standby leakage over stored zero and one. A one background draws about half the array current of a zero background (694 against 1831 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so against a one background alone the periphery is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C.
+The rows compare the periphery's current on the worse background with the array's mean over the two backgrounds, as the specification averages the standby leakage over stored zero and one. A one background draws about half the array current of a zero background (695 against 1831 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so against a one background alone the periphery is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C (subsection Against a one background alone).
 
 Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run of commit e2c7d7b, extracted core). The periphery is the worse background's, and its share is against the array's mean:
 
@@ -170,15 +170,38 @@ ss, 125 C       278         125.1        82.4        83.8         20.0         2
 
 The shares against the plan's allocation, as a percentage of the array's mean, on a zero background:
 
-==============  =========  ============  ===========  ==========  =========
-Corner          Switch     Pull-down     Buffers      VRD and     The rest
-                (5 %)      stacks (10 %) (3 %)        VREF (5 %)  (2 %)
-==============  =========  ============  ===========  ==========  =========
-ff, 125 C       3.6        0.7           1.9          0           7.8
-ss, 125 C       7.9        0.6           1.6          0.1         13.5
-==============  =========  ============  ===========  ==========  =========
+==============  =========  ==============  ===========  ==========  =========
+Corner          Switch     Pull-down       Buffers      VRD and     The rest
+                (5 %)      stacks (10 %)   (3 %)        VREF (5 %)  (2 %)
+==============  =========  ==============  ===========  ==========  =========
+ff, 125 C       3.6        0.7             1.9          0           7.8
+ss, 125 C       7.9        0.6             1.6          0.1         13.5
+==============  =========  ==============  ===========  ==========  =========
 
 The rest is over its allocation at both corners. A listing of every periphery device's current drawn from VDD at ss, 1.08 V, 125 C, on a copy of the deck, put most of it in the junctions of the reference nodes' dummy access devices, which stand in their wells on VDD as the column's access devices do and return about 7 nA through the VREF pin, then in the StrongARM's cut tail stack and in the word-line pull-ups, which feed their rows' leakage. The switch's share at ss, 1.08 V, 125 C is above its 5 %, and its row holds at ff only, as the plan sets it. Cold, the currents are picoamperes and the rail has not fallen within the run; there the periphery draws more than the array, whose cells leak almost nothing.
+
+Against a one background alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan states both budgets as shares of "the array's own current" and asks for the sleep current on a zero and on a one background without saying which array current a share is taken against. Taken background by background, the one background misses both. From the ``standby`` runs of the CI run of commit 43712c8 (extracted core), which gave the same figures as that of e2c7d7b:
+
+====================  ==========  ===========  ============  ===========
+Corner, background    Array (nA)  Periphery    Share (%)     Switch (%)
+                                  (nA)
+====================  ==========  ===========  ============  ===========
+ff, 125 C, zero       1831.3      177.3        9.7           2.5
+ff, 125 C, one        694.5       175.6        25.3          6.6
+ss, 125 C, zero       105.2       20.0         19.0          6.3
+ss, 125 C, one        62.5        20.0         32.0          10.6
+====================  ==========  ===========  ============  ===========
+
+The rows keep the array's mean, and signoff/pending lists this reading (``sleep-one-background``) until the plan's meaning is settled. Three levers were measured outside CI, on a scratch copy of the tree that was not committed, to size what the reading would cost:
+
+- The StrongARM's tail stack. An operating point of one amplifier in sleep (schematic; BL at VDD, VREF at VDD - 0.1 V, PCH_B and SAE low, ISO high, VDDP at 3 mV) puts 3.12 nA through the lv cut of 2 um at ff, 1.32 V, 125 C, 50 nA over the 16 amplifiers, the largest part of the rest there. A thick NMOS cut of 6 um passes 0.22 nA, and the amplifier then draws 1.50 nA instead of 4.39 nA. At ss, 1.08 V, 125 C it saves 1.4 nA in all. It would add about 0.2 pF of gate to ISO_B, which must rise before the first access after a wake.
+- The reference nodes. In sleep REF sits at VREF, 100 mV below the wells of its 16 dummy access devices, and their junctions return 0.46 nA per amplifier through the VREF pin at ss, 1.08 V, 125 C (7.3 nA in all, over a third of the periphery there; 8.1 nA at ff). A thick PMOS of 2 um between the reference switch and VREF, off on ISO, with REF parked at VDD by a 0.3 um PMOS on ISO_B, brings the amplifier to 0.08 nA at ss, 1.08 V, 125 C. It adds some 14 kOhm at ss, -40 C to the reference's sampling path, and it leaves the switch's far side a node of a few fF, so more of the switch's charge would land on REF when PCH_B rises. A single cut at the pin instead leaves the line near VDD at the wake, to settle through the pin's 2 kOhm before the first read samples it. Both change the sampling that the read margin of revision B is to rebuild, so neither was built here.
+- The switch. One section of 400 um opened at once (instead of 240 um and then 320 um) woke in 2.88 ns at ss, 1.08 V, -40 C from a rail at ground (3.46 ns now) with a 3.7 mV dip, and dipped the pin 13.7 mV at ff, 1.32 V, 125 C (``wake``, schematic periphery). At ff, though, VDDP fell more than 30 mV below VDD for about 1.1 ns when ISO released the clamps, so the wake measure read 5.13 ns there. Its off-state current would be about 32 nA at ff, 1.32 V, 125 C by scaling, 4.6 % of the one background's array.
+
+The first and third together would bring the one background at ff, 1.32 V, 125 C to about 17 % and the switch to about 4.6 %, by adding the measured savings, not by a run of the macro. At ss, 1.08 V, 125 C the periphery would still be about 27 % of the one background's array without the second.
 
 Idle current
 ~~~~~~~~~~~~
