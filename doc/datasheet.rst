@@ -299,5 +299,6 @@ CI run C      ``.ci/run`` on a fresh clone of commit 5d9bc2a with an empty HOME,
 CI run D      ``.ci/run`` on a fresh clone of commit 94aa6da with an empty HOME, 2026-12-25: the same worst figure of every row, and the same read figures at each corner, as CI run C
 CI run E      ``.ci/run`` on a fresh clone of commit e2c7d7b with an empty HOME, 2026-12-25, the retention sleep mode in its final circuits: every row met, one planted fault's patch no longer applied
 CI run F      ``.ci/run`` on a fresh clone of commit 43712c8 with an empty HOME, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, and the same figure in every row as CI run E
+CI run G      ``.ci/run`` on a fresh clone of commit 1ce88d4 (documents and the pending list changed since 43712c8) with an empty HOME, 2026-12-26: both configurations SIGNOFF PASS, 1934 s of wall time with no other work on the machine
 make plots    ``make plots`` on the tree of commit e2c7d7b, 2026-12-25: the circuits, benches and model of CI run E
 ============  ===================================================================================

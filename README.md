@@ -88,7 +88,7 @@ Rows of the project's own, from the same run:
 
 The read bench also prints the two sense margins, the distance of each bit-line from its amplifier's sampled reference at the latch decision. In the same run the smallest were 24.8 mV for a one (ff) and 56.1 mV for a zero (ss), and the peak drop across the supply switch was 47.4 mV (ff). The idle macro draws 7751 nA at ff, 1.32 V, 125 C on a zero background (1831 nA in the array) and 45.9 nA at tt. Asleep it draws 2009 nA at ff (870 nA on a one background) and 15.4 nA at tt (`standby`, now run by CI at every corner). The periphery's sleep share is taken against the array's mean over the two backgrounds, as the specification averages the cell's leakage over stored zero and one; against a one background alone it is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C, and the switch's share 6.6 % at ff. That reading is listed in `signoff/pending` until the plan's meaning is settled (design notes, section Retention sleep).
 
-The whole of `.ci/run` on commit 43712c8 took 2143 s of wall time on 8 cores and 13651 s of CPU (226 min 6 s user and 85 s system, summed over every process that it waited for); for some twelve minutes of it a `standby` run, two runs of the `wake` bench and a few operating points of one amplifier ran beside it, outside CI. On commit e2c7d7b, with no other work on the machine, it took 1784 s. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable, a sleep entered while an access is under way, and a missing substrate tie) were each caught in run F.
+The whole of `.ci/run` on commit 43712c8 took 2143 s of wall time on 8 cores and 13651 s of CPU (226 min 6 s user and 85 s system, summed over every process that it waited for); for some twelve minutes of it a `standby` run, two runs of the `wake` bench and a few operating points of one amplifier ran beside it, outside CI. On commit 1ce88d4, whose changes since are to documents and the pending list only, it took 1934 s of wall time and 13120 s of CPU (217 min 17 s user and 84 s system) with no other work on the machine, and both configurations again ended SIGNOFF PASS. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable, a sleep entered while an access is under way, and a missing substrate tie) were each caught in run F.
 
 `signoff run --release` last ran on commit 0e9497d, before the sleep mode, and has not been run since. In the CI run of e2c7d7b `func` and `read` took 452 to 489 s of wall time per corner, `sleep` 356 to 389 s, each `wake` run 73 to 101 s and each `standby` run 289 to 344 s, with eight runs sharing the eight cores.
 
