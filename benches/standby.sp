@@ -100,6 +100,11 @@ set array_sum = 0
 set periphery_worst = 0
 set switch_worst = 0
 
+* the devices whose currents are the shares, named once for the saves and the measures
+set indices = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set lv_stages = ( iso_int_p dummy_gate_p )
+set hv_stages = ( iso_b_p slp_b_p gate_a_p gate_b_p1 gate_b_p2 )
+
 * One run for each background. Each starts from an operating point of the idle macro, with the cells
 * held by .ic, idles for 10 us and then sleeps to 400 us. An operating point of the sleeping macro
 * is singular when cold, where VDDP's nodes are held by femtoamperes, and a cold rail takes far longer
@@ -115,15 +120,15 @@ foreach background 0 1
 * draws from VDD.
   save i(vddm) i(vddc) i(vvrd) i(vvref) v(xmacro.vddp) v(xmacro.vrd_int)
   save @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide]
-  foreach stage iso_int_p dummy_gate_p
+  foreach stage $lv_stages
     save @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise]
   end
-  foreach stage iso_b_p slp_b_p gate_a_p gate_b_p1 gate_b_p2
+  foreach stage $hv_stages
     save @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise]
   end
-  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach index $indices
     save @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide]
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    foreach bit $indices
       save v(xalone.xarray_xrow{$index}_xcell{$bit}_st)
     end
   end
@@ -137,8 +142,8 @@ foreach background 0 1
 
 * The lone core must hold the macro's background, or the array's share is wrong.
   let wrong = 0
-  foreach word 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach word $indices
+    foreach bit $indices
       let level = v(xalone.xarray_xrow{$word}_xcell{$bit}_st)
       let final = level[length(level) - 1]
       if $background = 0
@@ -162,77 +167,70 @@ foreach background 0 1
 * Each current is the mean over a window at the end of its phase; the window 100 us earlier in the
 * sleep, and the one 5 us earlier when idle, show the drift. Pin currents are those drawn from the
 * VRD and VREF sources: a pin that returns current to its source passes on current drawn from VDD,
-* which the total already holds, so it counts as none.
-  meas tran idle_late avg i(vddm) from=9u to=10u
-  meas tran idle_early avg i(vddm) from=4u to=5u
-  meas tran idle_array avg i(vddc) from=9u to=10u
-  meas tran idle_vrd avg i(vvrd) from=9u to=10u
-  meas tran idle_vref avg i(vvref) from=9u to=10u
-  meas tran sleep_late avg i(vddm) from=390u to=400u
-  meas tran sleep_early avg i(vddm) from=290u to=300u
-  meas tran sleep_array avg i(vddc) from=390u to=400u
-  meas tran sleep_vrd avg i(vvrd) from=390u to=400u
-  meas tran sleep_vref avg i(vvref) from=390u to=400u
+* which the total already holds, so it counts as none. The sleep phase comes last, so its figures
+* are the ones that the shares below use.
+  foreach phase 0 1
+    if $phase = 0
+      set name = idle
+      set late_from = 9u
+      set late_to = 10u
+      set early_from = 4u
+      set early_to = 5u
+    else
+      set name = sleep
+      set late_from = 390u
+      set late_to = 400u
+      set early_from = 290u
+      set early_to = 300u
+    end
+    meas tran late avg i(vddm) from=$late_from to=$late_to
+    meas tran early avg i(vddm) from=$early_from to=$early_to
+    meas tran array avg i(vddc) from=$late_from to=$late_to
+    meas tran vrd_pin avg i(vvrd) from=$late_from to=$late_to
+    meas tran vref_pin avg i(vvref) from=$late_from to=$late_to
+    let i_total_na = -1e9 * late
+    let i_array_na = -1e9 * array
+    let i_vrd_pin_na = -1e9 * vrd_pin
+    let i_vref_pin_na = -1e9 * vref_pin
+    let i_pins_na = (i_vrd_pin_na + abs(i_vrd_pin_na)) / 2 + (i_vref_pin_na + abs(i_vref_pin_na)) / 2
+    let i_periphery_na = i_total_na - i_array_na + i_pins_na
+    let periphery_pct = 100 * i_periphery_na / i_array_na
+    let drift_pct = 100 * abs(late - early) / abs(late)
+    echo "i_total_{$name}_{$state}_na = $&i_total_na"
+    echo "i_array_{$name}_{$state}_na = $&i_array_na"
+    echo "i_periphery_{$name}_{$state}_na = $&i_periphery_na"
+    echo "i_vrd_pin_{$name}_{$state}_na = $&i_vrd_pin_na"
+    echo "i_vref_pin_{$name}_{$state}_na = $&i_vref_pin_na"
+    echo "periphery_{$name}_{$state}_pct = $&periphery_pct"
+    echo "drift_{$name}_{$state}_pct = $&drift_pct"
+    if drift_pct gt $drift_worst
+      set drift_worst = "$&drift_pct"
+    end
+  end
   meas tran vddp_end find v(xmacro.vddp) at=400u
   meas tran vrd_internal_end find v(xmacro.vrd_int) at=400u
-
-  let i_total_idle_na = -1e9 * idle_late
-  let i_array_idle_na = -1e9 * idle_array
-  let i_vrd_pin_idle_na = -1e9 * idle_vrd
-  let i_vref_pin_idle_na = -1e9 * idle_vref
-  let i_pins_idle_na = (i_vrd_pin_idle_na + abs(i_vrd_pin_idle_na)) / 2 + (i_vref_pin_idle_na + abs(i_vref_pin_idle_na)) / 2
-  let i_periphery_idle_na = i_total_idle_na - i_array_idle_na + i_pins_idle_na
-  let drift_idle_pct = 100 * abs(idle_late - idle_early) / abs(idle_late)
-  echo "i_total_idle_{$state}_na = $&i_total_idle_na"
-  echo "i_array_idle_{$state}_na = $&i_array_idle_na"
-  echo "i_periphery_idle_{$state}_na = $&i_periphery_idle_na"
-  echo "i_vrd_pin_idle_{$state}_na = $&i_vrd_pin_idle_na"
-  echo "i_vref_pin_idle_{$state}_na = $&i_vref_pin_idle_na"
-  echo "drift_idle_{$state}_pct = $&drift_idle_pct"
-
-  let i_total_na = -1e9 * sleep_late
-  let i_array_na = -1e9 * sleep_array
-  let i_vrd_pin_na = -1e9 * sleep_vrd
-  let i_vref_pin_na = -1e9 * sleep_vref
-  let i_pins_na = (i_vrd_pin_na + abs(i_vrd_pin_na)) / 2 + (i_vref_pin_na + abs(i_vref_pin_na)) / 2
-  let i_periphery_na = i_total_na - i_array_na + i_pins_na
-  let periphery_pct = 100 * i_periphery_na / i_array_na
-  let drift_pct = 100 * abs(sleep_late - sleep_early) / abs(sleep_late)
   let vddp_mv = 1e3 * vddp_end
   let vrd_internal_mv = 1e3 * vrd_internal_end
-  echo "i_total_sleep_{$state}_na = $&i_total_na"
-  echo "i_array_sleep_{$state}_na = $&i_array_na"
-  echo "i_periphery_sleep_{$state}_na = $&i_periphery_na"
-  echo "i_vrd_pin_sleep_{$state}_na = $&i_vrd_pin_na"
-  echo "i_vref_pin_sleep_{$state}_na = $&i_vref_pin_na"
-  echo "periphery_sleep_{$state}_pct = $&periphery_pct"
-  echo "drift_sleep_{$state}_pct = $&drift_pct"
   echo "vddp_sleep_{$state}_mv = $&vddp_mv"
   echo "vrd_internal_sleep_{$state}_mv = $&vrd_internal_mv"
-  if drift_idle_pct gt $drift_worst
-    set drift_worst = "$&drift_idle_pct"
-  end
-  if drift_pct gt $drift_worst
-    set drift_worst = "$&drift_pct"
-  end
 
 * shares of the periphery in sleep, each against the array
-  meas tran switch_a avg @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] from=390u to=400u
-  meas tran switch_b avg @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide] from=390u to=400u
+  meas tran switch_a avg @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] from=$late_from to=$late_to
+  meas tran switch_b avg @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide] from=$late_from to=$late_to
   let i_switch_na = 1e9 * (abs(switch_a) + abs(switch_b))
   let i_stacks_na = 0
-  foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran wl_stack avg @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] from=390u to=400u
-    meas tran bl_stack avg @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide] from=390u to=400u
+  foreach index $indices
+    meas tran wl_stack avg @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] from=$late_from to=$late_to
+    meas tran bl_stack avg @n.xmacro.xwdrv{$index}.xgate_n.nsg13_lv_nmos[ide] from=$late_from to=$late_to
     let i_stacks_na = i_stacks_na + 1e9 * (abs(wl_stack) + abs(bl_stack))
   end
   let i_buffers_na = 0
-  foreach stage iso_int_p dummy_gate_p
-    meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise] from=390u to=400u
+  foreach stage $lv_stages
+    meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise] from=$late_from to=$late_to
     let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
   end
-  foreach stage iso_b_p slp_b_p gate_a_p gate_b_p1 gate_b_p2
-    meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise] from=390u to=400u
+  foreach stage $hv_stages
+    meas tran stage_current avg @n.xmacro.xsleep.x{$stage}.nsg13_hv_pmos[ise] from=$late_from to=$late_to
     let i_buffers_na = i_buffers_na + 1e9 * abs(stage_current)
   end
   let i_rest_na = i_periphery_na - i_switch_na - i_stacks_na - i_buffers_na - i_pins_na
