@@ -14,12 +14,14 @@
 * no node by more than a microvolt over the 14 ns of the run.
 .option rshunt=1e12
 
-* VDDP starts where a sleep may leave it, and the drivers' side of the VRD cut at the read level,
-* where it stays through a cold sleep (hot, it drifts lower). The cells hold the checkerboard with
-* its ones at the level that the hold row allows.
+* VDDP starts where a sleep may leave it, and the drivers' side of the VRD cut at ground. The cut's
+* gate charge drops that line to about 80 mV as ISO rises, and in sleep it wanders between 75 and
+* 400 mV in the sleep and standby benches, always below the read level, so ground is the start that
+* dumps the most charge on the VRD pin at the wake. The cells hold the checkerboard with its ones at
+* the level that the hold row allows.
 .param vddp_start=0
 .param one_start={0.48*vdd + 0.12}
-.ic v(xmacro.vddp)={vddp_start*vdd} v(xmacro.vrd_int)={vrd}
+.ic v(xmacro.vddp)={vddp_start*vdd} v(xmacro.vrd_int)=0
 
 .csparam supply={vdd}
 

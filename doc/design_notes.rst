@@ -145,7 +145,7 @@ Read level through a sleep
 
 A single cut device of 160 um sits between the VRD pin, with its 7.8 pF on the pin side, and the drivers' VRD_INT line. Its source sits at VRD, so at ss, -40 C it has only 0.65 V of drive, and the cut costs the word-line's settling about 50 ps at ss (0.95 against 0.90 ns, ``wordline``). In sleep RP falls with VDDP and turns on the read gate's PMOS, which lifted VRD_INT to VDD in the first cut; at the wake the line's 0.3 to 0.4 pF then dumped its charge on the pin. Each driver now cuts its PMOS half with an 8 um device of its own, which costs about 10 ps.
 
-The cut devices' gates still swing by VDD on ISO_B at every entry and wake, and their overlap and channel charge landed on the VRD line: 33 mV at ss and 44 mV at ff at the wake, which the 1.5 kOhm source returns only over some 12 ns. A shorted 440 um device on the pin side, whose gate falls as ISO_B rises, takes back about the same charge. It has a driver of its own: hung on ISO_INT it slowed the clamps' release so much that they held the word-line pull-up partly on through the first read at ss (section Failures met). In ``wake`` the first read after a wake at ss now sees VRD within 1.7 mV of its level at SAE and develops 106 mV of bit-line signal, against 102.6 mV in ``read``, whose ones start at the same standby level.
+The cut devices' gates still swing by VDD on ISO_B at every entry and wake, and their overlap and channel charge landed on the VRD line: 33 mV at ss and 44 mV at ff at the wake, which the 1.5 kOhm source returns only over some 12 ns. A shorted 440 um device on the pin side, whose gate falls as ISO_B rises, takes back about the same charge. It has a driver of its own: hung on ISO_INT it slowed the clamps' release so much that they held the word-line pull-up partly on through the first read at ss (section Failures met). The drivers' side of the cut does not hold the read level through a sleep: the cut's gate charge drops it to about 80 mV as ISO rises, and a sleep leaves it between 75 and 400 mV (``sleep`` and ``standby``, CI run of commit 1ce88d4), always below VRD. ``wake`` therefore starts it at ground, where its 0.3 to 0.4 pF takes the most charge from the pin. The first read after such a wake sees VRD 8.8 mV below its level at SAE at ss and 12.4 mV below at ff, and develops 115 mV of bit-line signal at ss, against 102.6 mV in ``read``, whose ones start at the same standby level (``signoff sim signoff/sram.toml wake`` at ss, sf and ff on the tree of commit 5c79db3 with only the bench's start changed; 0 errors and no cell lost at each).
 
 Sleep current
 ~~~~~~~~~~~~~
@@ -225,7 +225,7 @@ fs_high     ``func``: 0 wrong bits (607 s of one thread)
 
 The offsets are the nominal amplifier's systematic offset, since the crossings run without mismatch. The narrowest case is the word-line's settling at ss_cap_min, 0.906 ns against the project's 1.0 ns, and the column's 118.9 mV at ss, which the best-case passives barely move (118.90 against 118.94 mV): the extracted wire is plain capacitance, which the kit's passive corner does not scale, and the junctions follow the transistors' corner.
 
-The table above predates the retention sleep mode, whose cut devices sit in the word-line driver, the write driver and the sense amplifier; those crossings have not been run again on the present blocks. Only the wake bench (schematic of the whole macro, cosimulated sequencer) was run at the four corners on the tree of commit e2c7d7b with the sleep block as committed, 2026-12-25, with ``signoff sim sweeps/crossings.toml wake --corner C --samples 0``, one thread each. Every row was met; the worst of the three VDDP starts is given:
+The table above predates the retention sleep mode, whose cut devices sit in the word-line driver, the write driver and the sense amplifier; those crossings have not been run again on the present blocks. Only the wake bench (schematic of the whole macro, cosimulated sequencer) was run at the four corners on the tree of commit e2c7d7b with the sleep block as committed, 2026-12-25, with ``signoff sim sweeps/crossings.toml wake --corner C --samples 0``, one thread each. The bench then still started the drivers' side of the VRD cut at the read level (section Failures met). Every row was met; the worst of the three VDDP starts is given:
 
 ==========  ==========================================================================================
 Corner      Wake figures (worst of VDDP starting at 0, 0.35 and 0.7 V)
@@ -423,3 +423,6 @@ Model's offset search stopped on a balanced latch
 
 Wake bench's operating point failed cold
     Cause: with VDDP held at ground at ss, -40 C, the nodes of the switched logic are tied by nothing but femtoampere leakage, and ngspice's operating point ran into a singular matrix. Fix: 1 TOhm from every node to ground in that bench (``rshunt``), which moves no node by more than a microvolt over its 22 ns.
+
+Wake bench started the VRD line at the read level
+    Cause: ``wake`` started the drivers' side of the VRD cut at the read level, where an awake macro holds it, but the cut devices' gate charge drops that line to about 80 mV as ISO rises, and a sleep leaves it between 75 and 400 mV (``sleep`` and ``standby`` in the CI run of commit 1ce88d4). The bench then showed VRD within 1.7 mV of its level at the first read's SAE, which no real wake gives. Fix: the bench starts that line at ground, the far end of where a sleep leaves it. VRD is then 8.8 mV low at SAE at ss and 12.4 mV at ff, with 0 errors and no cell lost at ss, sf and ff.
