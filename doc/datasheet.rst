@@ -113,7 +113,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V,
 Characteristics
 ---------------
 
-Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit e2c7d7b, 2026-12-25 (CI run E below), the first with the retention sleep mode in its final form; CI run F, on commit 43712c8 with the same circuits, gave the same figure in every row. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
+Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit 65eb752, 2026-12-26 (CI run H below), the final circuits of the retention sleep mode. CI runs E, F and G, on the same circuits, gave the same figure in every row but those of ``wake``, whose start was changed after them. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
 
 Read
 ~~~~
@@ -240,21 +240,22 @@ Figure                                              tt       ss       ff       f
 Wrong DOUT bits and lost cells over a sleep         0        0        0        0        0        0            extracted
 Wake, SLP's fall to VDDP within 30 mV, from 0 V     1.83     3.46     1.38     2.59     2.46     at most 4    extracted
 (ns)                                                                                             (ss)
-VDD dip at the pin in a wake (mV)                   6.6      3.0      11.9     3.5      5.2      at most 50   extracted
-Lowest word-line under VDD, sleep and wake (mV)     1.7      6.0      2.1      1.6      1.4      at most 50   extracted
+VDD dip at the pin in a wake (mV)                   6.7      2.9      11.9     3.5      5.2      at most 50   extracted
+Lowest word-line under VDD, sleep and wake (mV)     1.7      5.9      2.1      1.6      1.4      at most 50   extracted
 Lowest bit-line under VDD, sleep and wake (mV)      0.4      0.5      0.7      0.5      0.3      at most 50   extracted
 Highest DOUT while ISO is high (mV)                 4.5      28.0     6.3      2.9      4.2      at most 100  extracted
-Bit-line signal, first read after a wake (mV)       177.1    106.6    268.7    128.9    251.4                 extracted
+Bit-line signal, first read after a wake (mV)       186.4    115.2    279.0    137.0    258.5                 extracted
+VRD under its level at that read's SAE (mV)         10.0     8.8      13.0     8.2      8.4                   extracted
 VDDP at the end of a 5 us sleep (mV)                1162     1108     1.8      1092     5.7      at most 100  extracted
                                                                                                  (ff)
 ==================================================  =======  =======  =======  =======  =======  ===========  =========
 
-``sleep`` writes and reads words 0 and 15 of a checkerboard through the cosimulated sequencer, sleeps 5 us with its clock stopped, wakes and reads them again, and checks every cell. ``wake`` wakes the macro from VDDP held at 0, 35 % and 70 % of VDD, with the output latches at random, and reads word 14, whose ones start at their standby level. The figures are the worst of both benches at each corner. The supply switch is a thick-oxide PMOS of 560 um in two sections, 240 and 320 um, with about 0.8 pF of gate and 599 um2 in the kit's device cells (``make switch-area``), 18.8 % of sram_core. VDDP has no decoupling of its own.
+``sleep`` writes and reads words 0 and 15 of a checkerboard through the cosimulated sequencer, sleeps 5 us with its clock stopped, wakes and reads them again, and checks every cell. ``wake`` wakes the macro from VDDP held at 0, 35 % and 70 % of VDD, with the output latches at random, and reads word 14, whose ones start at their standby level. The figures are the worst of both benches at each corner; the first read's figures are those of ``wake``, whose drivers' side of the VRD cut starts at ground, below anywhere a sleep leaves it, so that the wake dumps the most charge on the VRD pin. The supply switch is a thick-oxide PMOS of 560 um in two sections, 240 and 320 um, with about 0.8 pF of gate and 599 um2 in the kit's device cells (``make switch-area``), 18.8 % of sram_core. VDDP has no decoupling of its own.
 
 Model
 ~~~~~
 
-The model (``nelta/model.py``) predicts the bit-line signal from the cell's read current, the column's extracted capacitance and the word-line's settling, each simulated at the corner in hand, and is compared with a transistor read of the extracted core in the same run (``model`` bench, CI run E).
+The model (``nelta/model.py``) predicts the bit-line signal from the cell's read current, the column's extracted capacitance and the word-line's settling, each simulated at the corner in hand, and is compared with a transistor read of the extracted core in the same run (``model`` bench, CI run H).
 
 =====================================================  =======  =======  =======  =======  =======  ============
 Figure                                                 tt       ss       ff       fs       sf       Limit
@@ -272,7 +273,7 @@ The sense-limited access time is the word-line's settling, the time for a weak c
 Sequencer
 ~~~~~~~~~
 
-The sequencer's self-checking bench in Icarus runs 600 accesses with sleeps among them around a behavioural model of the macro, and makes 66720 checks of the controls' edges, the sleep sequence, READY and the data, with no failure. After reset no output bit is unknown. The routed sequencer has a worst setup slack of 0.137 ns (slow corner, 1.08 V, 125 C) and a worst hold slack of 0.165 ns (fast corner, 1.32 V, -40 C) with a 5 % derate, and no routing, antenna, slew, capacitance or fanout violation (``seq`` and ``flow`` benches, CI run E).
+The sequencer's self-checking bench in Icarus runs 600 accesses with sleeps among them around a behavioural model of the macro, and makes 66720 checks of the controls' edges, the sleep sequence, READY and the data, with no failure. After reset no output bit is unknown. The routed sequencer has a worst setup slack of 0.137 ns (slow corner, 1.08 V, 125 C) and a worst hold slack of 0.165 ns (fast corner, 1.32 V, -40 C) with a 5 % derate, and no routing, antenna, slew, capacitance or fanout violation (``seq`` and ``flow`` benches, CI run H).
 
 Area and layout
 ---------------
@@ -300,5 +301,6 @@ CI run D      ``.ci/run`` on a fresh clone of commit 94aa6da with an empty HOME,
 CI run E      ``.ci/run`` on a fresh clone of commit e2c7d7b with an empty HOME, 2026-12-25, the retention sleep mode in its final circuits: every row met, one planted fault's patch no longer applied
 CI run F      ``.ci/run`` on a fresh clone of commit 43712c8 with an empty HOME, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, and the same figure in every row as CI run E
 CI run G      ``.ci/run`` on a fresh clone of commit 1ce88d4 (documents and the pending list changed since 43712c8) with an empty HOME, 2026-12-26: both configurations SIGNOFF PASS, 1934 s of wall time with no other work on the machine
+CI run H      ``.ci/run`` on a fresh clone of commit 65eb752 with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 1922 s of wall time with no other work on the machine; the wake bench starts the VRD line at ground
 make plots    ``make plots`` on the tree of commit e2c7d7b, 2026-12-25: the circuits, benches and model of CI run E
 ============  ===================================================================================

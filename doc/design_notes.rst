@@ -145,7 +145,7 @@ Read level through a sleep
 
 A single cut device of 160 um sits between the VRD pin, with its 7.8 pF on the pin side, and the drivers' VRD_INT line. Its source sits at VRD, so at ss, -40 C it has only 0.65 V of drive, and the cut costs the word-line's settling about 50 ps at ss (0.95 against 0.90 ns, ``wordline``). In sleep RP falls with VDDP and turns on the read gate's PMOS, which lifted VRD_INT to VDD in the first cut; at the wake the line's 0.3 to 0.4 pF then dumped its charge on the pin. Each driver now cuts its PMOS half with an 8 um device of its own, which costs about 10 ps.
 
-The cut devices' gates still swing by VDD on ISO_B at every entry and wake, and their overlap and channel charge landed on the VRD line: 33 mV at ss and 44 mV at ff at the wake, which the 1.5 kOhm source returns only over some 12 ns. A shorted 440 um device on the pin side, whose gate falls as ISO_B rises, takes back about the same charge. It has a driver of its own: hung on ISO_INT it slowed the clamps' release so much that they held the word-line pull-up partly on through the first read at ss (section Failures met). The drivers' side of the cut does not hold the read level through a sleep: the cut's gate charge drops it to about 80 mV as ISO rises, and a sleep leaves it between 75 and 400 mV (``sleep`` and ``standby``, CI run of commit 1ce88d4), always below VRD. ``wake`` therefore starts it at ground, where its 0.3 to 0.4 pF takes the most charge from the pin. The first read after such a wake sees VRD 8.8 mV below its level at SAE at ss and 12.4 mV below at ff, and develops 115 mV of bit-line signal at ss, against 102.6 mV in ``read``, whose ones start at the same standby level (``signoff sim signoff/sram.toml wake`` at ss, sf and ff on the tree of commit 5c79db3 with only the bench's start changed; 0 errors and no cell lost at each).
+The cut devices' gates still swing by VDD on ISO_B at every entry and wake, and their overlap and channel charge landed on the VRD line: 33 mV at ss and 44 mV at ff at the wake, which the 1.5 kOhm source returns only over some 12 ns. A shorted 440 um device on the pin side, whose gate falls as ISO_B rises, takes back about the same charge. It has a driver of its own: hung on ISO_INT it slowed the clamps' release so much that they held the word-line pull-up partly on through the first read at ss (section Failures met). The drivers' side of the cut does not hold the read level through a sleep: the cut's gate charge drops it to about 80 mV as ISO rises, and a sleep leaves it between 75 and 400 mV (``sleep`` and ``standby``, CI run of commit 1ce88d4), always below VRD. ``wake`` therefore starts it at ground, where its 0.3 to 0.4 pF takes the most charge from the pin. The first read after such a wake sees VRD 8.2 to 13.0 mV below its level at SAE over the five corners (8.8 mV at ss, 13.0 mV at ff), and develops 115.2 mV of bit-line signal at ss, against 102.6 mV in ``read``, whose ones start at the same standby level, with 0 errors and no cell lost at every corner (``wake``, CI run of commit 65eb752).
 
 Sleep current
 ~~~~~~~~~~~~~
@@ -425,4 +425,4 @@ Wake bench's operating point failed cold
     Cause: with VDDP held at ground at ss, -40 C, the nodes of the switched logic are tied by nothing but femtoampere leakage, and ngspice's operating point ran into a singular matrix. Fix: 1 TOhm from every node to ground in that bench (``rshunt``), which moves no node by more than a microvolt over its 22 ns.
 
 Wake bench started the VRD line at the read level
-    Cause: ``wake`` started the drivers' side of the VRD cut at the read level, where an awake macro holds it, but the cut devices' gate charge drops that line to about 80 mV as ISO rises, and a sleep leaves it between 75 and 400 mV (``sleep`` and ``standby`` in the CI run of commit 1ce88d4). The bench then showed VRD within 1.7 mV of its level at the first read's SAE, which no real wake gives. Fix: the bench starts that line at ground, the far end of where a sleep leaves it. VRD is then 8.8 mV low at SAE at ss and 12.4 mV at ff, with 0 errors and no cell lost at ss, sf and ff.
+    Cause: ``wake`` started the drivers' side of the VRD cut at the read level, where an awake macro holds it, but the cut devices' gate charge drops that line to about 80 mV as ISO rises, and a sleep leaves it between 75 and 400 mV (``sleep`` and ``standby`` in the CI run of commit 1ce88d4). The bench then showed VRD within 1.7 mV of its level at the first read's SAE, which no real wake gives. Fix: the bench starts that line at ground, the far end of where a sleep leaves it. VRD is then 8.2 to 13.0 mV low at the first read's SAE over the five corners, with 0 errors and no cell lost at any (CI run of commit 65eb752).
