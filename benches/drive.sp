@@ -5,9 +5,7 @@ VDDM vddm 0 {vdd}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* read level and reference through their source impedance
-VVRD vrd_source 0 {vrd}
-RVRD vrd_source vrd 1.5k
+* reference through its source impedance
 VVREF vref_source 0 {vref}
 RVREF vref_source vref 2k
 

@@ -14,6 +14,10 @@
 .model cosim_image d_cosim simulation="ivlng" sim_args=["build/cosim/func/cosim_top.vvp"] delay=100p
 .include benches/drive.sp
 
+* read level through its source impedance, at its law or at an edge of its window
+VVRD vrd_source 0 {vrd + vrd_shift}
+RVRD vrd_source vrd 1.5k
+
 .save v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 .tran 100p 146n
 * The error bits are read on DONE's edge, so every one of them fails if DONE never rises.

@@ -24,22 +24,22 @@ Xwire_level level 0 cparasitic c=20f
 Xpre bl pch_b level sram_precharge
 Xwdrv 0 0 bl vdd vdd vdd 0 sram_wdrv
 Xwire_bl bl 0 cparasitic c=12f
-Xaccess0 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess1 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess2 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess3 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess4 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess5 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess6 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess7 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess8 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess9 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess10 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess11 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess12 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess13 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess14 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess15 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
+Xaccess0 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess1 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess2 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess3 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess4 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess5 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess6 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess7 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess8 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess9 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess10 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess11 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess12 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess13 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess14 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess15 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
 
 * sense amplifier and its load
 Xsa bl vref pch_b sae dout 0 vdd vdd vdd 0 sram_sa
@@ -48,7 +48,7 @@ Xwire_out dout 0 cparasitic c=5f
 
 .ic v(xsa.hold)=0 v(xsa.hold_b)={vdd}
 * The floating dummy terminals and the tail otherwise send every operating point through gmin stepping.
-.nodeset v(xsa.dummy_st)={vdd-0.1} v(xsa.dummy_pull_p)={vdd-0.1} v(xsa.dummy_pull_n)=0.25 v(xsa.tail)={vdd-0.3}
+.nodeset v(xsa.dummy_st)={vdd-0.1} v(xsa.dummy_pull_n)=0.25 v(xsa.tail)={vdd-0.3}
 
 .csparam supply={vdd}
 .csparam reference={vref}

@@ -15,13 +15,17 @@
 .param one_start={0.48*vdd + 0.12}
 
 .csparam supply={vdd}
-.csparam read_level={vrd}
+.csparam read_level={vrd + vrd_shift}
 .csparam start_level={one_start}
 
 * sequencer and host image
 * The path is relative to the project root, which the control section makes the working folder.
 .model cosim_image d_cosim simulation="ivlng" sim_args=["build/cosim/read/cosim_top.vvp"] delay=100p
 .include benches/drive.sp
+
+* read level through its source impedance, at its law or at an edge of its window
+VVRD vrd_source 0 {vrd + vrd_shift}
+RVRD vrd_source vrd 1.5k
 
 * trip point of a lone cell, its ST ramped slowly through the run
 VTRIP trip_ramp 0 pwl(0 0 148n {vdd})
@@ -35,7 +39,7 @@ set xtrtol=7
 setcs project = "$ROOT"
 cd $project
 save v(xmacro.wl0) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.sae_int) i(vddm) v(done) v(xtrip.st) v(xtrip.stb)
-save v(vddm) v(xmacro.vddp) v(xmacro.wre_int)
+save v(vddm) v(xmacro.vddp) v(xmacro.wre_int) i(vvrd)
 save v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl$bit) v(xmacro.xsa{$bit}.ref) v(dout$bit)
@@ -216,6 +220,11 @@ let read_end = ts6 + 8e-9
 let charge_read = 1
 meas tran charge_read INTEG i(vddm) FROM=$&read_start TO=$&read_end
 
+* current that the VRD source delivers, averaged over the same read; negative where it sinks the
+* word-line's charge
+let vrd_read = 1
+meas tran vrd_read AVG i(vvrd) FROM=$&read_start TO=$&read_end
+
 * drop across the supply switch, averaged over the all-zero read and over the first write, each
 * from its edge 0 to the next, and its peak over every access
 let drop = v(vddm) - v(xmacro.vddp)
@@ -253,6 +262,8 @@ else
   echo "energy_pj = $&energy_pj"
   echo "one_start_gap_mv = $&one_start_gap_mv"
   echo "st_one_low_mv = $&st_one_low_mv"
+  let i_vrd_read_ua = -1e6 * vrd_read
+  echo "i_vrd_read_ua = $&i_vrd_read_ua"
   let drop_read_mv = 1e3 * drop_read
   let drop_write_mv = 1e3 * drop_write
   let drop_mean_mv = 1e3 * max(drop_read, drop_write)

@@ -18,11 +18,11 @@ Xbuf_pch pch_b pch_src vdd 0 sg13g2_buf_2
 Xbuf_sae sae sae_src vdd 0 sg13g2_buf_2
 
 * inputs
-* Bit-line and reference sit either side of VDD - 0.1 V, the reference level of a read.
-Vref vref_src 0 'vdd - 0.1 - difference/2'
+* Bit-line and reference sit either side of VDD - 0.12 V, the reference level of a read.
+Vref vref_src 0 'vdd - 0.12 - difference/2'
 Rref vref_src vref 2k
 Xwire_ref vref 0 cparasitic c=5f
-Vlevel level_src 0 'vdd - 0.1 + difference/2'
+Vlevel level_src 0 'vdd - 0.12 + difference/2'
 Rlevel level_src level 200
 Xwire_level level 0 cparasitic c=20f
 
@@ -33,22 +33,22 @@ Xpre bl pch_b level sram_precharge
 Xwdrv 0 0 bl vdd vdd vdd 0 sram_wdrv
 * bit-line wire, as the column bench measures it on the extracted core
 Xwire_bl bl 0 cparasitic c=12f
-Xaccess0 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess1 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess2 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess3 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess4 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess5 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess6 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess7 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess8 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess9 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess10 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess11 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess12 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess13 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess14 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
-Xaccess15 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.2u
+Xaccess0 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess1 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess2 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess3 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess4 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess5 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess6 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess7 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess8 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess9 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess10 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess11 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess12 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess13 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess14 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
+Xaccess15 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
 
 * sense amplifier and its load
 Xsa bl vref pch_b sae dout 0 vdd vdd vdd 0 sram_sa
@@ -57,7 +57,7 @@ Xwire_out dout 0 cparasitic c=5f
 
 .ic v(xsa.hold)=0 v(xsa.hold_b)='vdd'
 * The floating dummy terminals and the tail otherwise send every operating point through gmin stepping.
-.nodeset v(xsa.dummy_st)='vdd-0.1' v(xsa.dummy_pull_p)='vdd-0.1' v(xsa.dummy_pull_n)=0.25 v(xsa.tail)='vdd-0.3'
+.nodeset v(xsa.dummy_st)='vdd-0.1' v(xsa.dummy_pull_n)=0.25 v(xsa.tail)='vdd-0.3'
 .tran 5p 2.9n 0 50p
 .save v(bl) v(xsa.ref) v(sae) v(dout)
 

@@ -15,6 +15,7 @@
 .param one_start={0.48*vdd + 0.12}
 
 .csparam supply={vdd}
+.csparam read_level={vrd}
 .csparam stop={tsleep + 112n}
 
 * sequencer and host image
@@ -209,7 +210,7 @@ else
   let vddp_asleep_mv = 1e3 * vddp_asleep
   let t_wake_ns = 1e9 * (t_awake - t_slp_fall)
   let vrd_internal_asleep_mv = 1e3 * vrd_internal_asleep
-  let vrd_wake_step_mv = 1e3 * (vrd_high - const.supply + 0.65)
+  let vrd_wake_step_mv = 1e3 * (vrd_high - const.read_level)
   echo "errors = $&errors"
   echo "cells_wrong = $&cells_wrong"
   echo "wl_drop_mv = $&wl_drop_mv"

@@ -24,6 +24,7 @@
 .ic v(xmacro.vddp)={vddp_start*vdd} v(xmacro.vrd_int)=0
 
 .csparam supply={vdd}
+.csparam read_level={vrd + vrd_shift}
 
 * the macro's supply: the ideal source through 2 Ohm, with the chip's 10 pF of decoupling at the pin
 VSUPPLY supply 0 {vdd}
@@ -35,7 +36,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * read level and reference through their source impedance
-VVRD vrd_source 0 {vrd}
+VVRD vrd_source 0 {vrd + vrd_shift}
 RVRD vrd_source vrd 1.5k
 VVREF vref_source 0 {vref}
 RVREF vref_source vref 2k
@@ -201,8 +202,8 @@ else
   let dout_high_mv = 1e3 * dout_high
   let vdd_dip_mv = 1e3 * (const.supply - pin_low)
   let t_wake_ns = 1e9 * (t_awake - t_slp_fall)
-  let vrd_wake_step_mv = 1e3 * (vrd_high - const.supply + 0.65)
-  let vrd_sense_mv = 1e3 * (vrd_sense - const.supply + 0.65)
+  let vrd_wake_step_mv = 1e3 * (vrd_high - const.read_level)
+  let vrd_sense_mv = 1e3 * (vrd_sense - const.read_level)
   let signal_mv = 1e3 * (one_low - zero_high)
   echo "errors = $&errors"
   echo "cells_wrong = $&cells_wrong"

@@ -26,7 +26,7 @@ Vbl vbl 0 {vdd}
 Vdec vdec 0 {vdd}
 Vctl vctl 0 {vdd}
 Vstim vstim 0 {vdd}
-Vrd vrd_src 0 {vrd}
+Vrd vrd_src 0 {vrd + vrd_shift}
 Rrd vrd_src vrd 1.5k
 XCVRD vrd 0 cparasitic c=10f
 
@@ -141,13 +141,22 @@ meas tran wlr find v(wl0f) at=23.9n
 meas tran wl_low_near min v(wl0) from=20n to=26n
 meas tran wl_low_far min v(wl0f) from=20n to=26n
 
-* zeros of the read row, bit-lines held at VDD, from the read to the end
+* zeros of the read row, bit-lines held at VDD, from the read to the end, and the kick of the
+* release on each, from its level as WLE falls at the bench's pins to its peak after
 let zero_peak = 0
+let kick = -1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   unlet st_peak
   meas tran st_peak max v(xl0.xrow.xcell{$bit}.st) from=20n to=32n
   if st_peak > zero_peak
     let zero_peak = st_peak
+  end
+  unlet st_read
+  unlet st_after
+  meas tran st_read find v(xl0.xrow.xcell{$bit}.st) at=24n
+  meas tran st_after max v(xl0.xrow.xcell{$bit}.st) from=24n to=27n
+  if st_after - st_read > kick
+    let kick = st_after - st_read
   end
 end
 
@@ -210,8 +219,10 @@ echo "t_wle_fall_ps = $&t_wle_fall_ps"
 
 let read_undershoot_mv = (vr - (wl_low_near + wl_low_far - abs(wl_low_near - wl_low_far))/2)*1e3
 let zero_peak_mv = zero_peak*1e3
+let release_kick_mv = kick*1e3
 echo "read_undershoot_mv = $&read_undershoot_mv"
 echo "zero_peak_mv = $&zero_peak_mv"
+echo "release_kick_mv = $&release_kick_mv"
 set zero_peak_level = "$&zero_peak"
 
 * read disturb margin against the cell's own trip point

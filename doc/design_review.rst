@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, a second time later, and the first cut once it had landed. Its revision B, the retention sleep mode, was reviewed the same way before it was built. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it.
+The plan was reviewed before design work by reviewers who had no part in it, working from the requirements and the plan alone, a second time later, and the first cut once it had landed. Its revision B, the retention sleep mode, was reviewed the same way before it was built, and again once it had landed. Each finding below was shown with a failing case. The table gives the fix and the test or run that covers it.
 
 First review
 ------------
@@ -183,3 +183,28 @@ The retention sleep mode was reviewed before design work against the specificati
      - With an ideal supply the VDD dip during the wake is zero whatever the switch does.
      - The sleep benches feed VDD through 2 Ohm with 10 pF of decoupling at the pin, as the datasheet states, and take the dip at the pin.
      - ``sleep`` and ``wake`` at every corner (rows sleep_vdd_dip and wake_vdd_dip).
+
+Review of the retention sleep mode
+----------------------------------
+
+The landed sleep mode was read with its netlists, benches and notes, its sleep, wake and standby benches were rerun at ff and ss on a copy, and the waveforms of a wake at ss, 1.08 V, -40 C were read through the first read. A word-line and cell run at sf, 1.08 V, 125 C with VRD moved under its law followed. The findings on the read level are tabled here. Those on the reference path and the sleep shares (G1, W1, W2, W3) are carried by the reference path's work and are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 27
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W4
+     - medium
+     - The first read after a wake sees VRD 9 to 13 mV under its level at SAE, while the drivers' side of the VRD cut recharges, and no bench ran it at the low edge of the read level, where the read disturb is worst.
+     - The low edge of VRD's window is run with the first read after a wake from VDDP at ground at sf, 1.08 V, 125 C.
+     - Rows wake_cells_read_level_low and wake_errors_read_level_low (``wake`` at sf, VDDP from ground, VRD 30 mV under its law).
+   * - W5
+     - high
+     - At sf, 1.08 V, 125 C a zero being read flipped with VRD 30 mV under its law in the word-line bench, while the lone cell kept 238 mV of margin over 50 samples. The cell bench holds the bit-line at VDD through 2 kOhm and the word-line bench through an ideal source. With the same ideal source the lone cell flips 20 mV under the law, so the bit-line's source, not the driver's transient, made the difference. A wider MD moves the edge but costs the write of a one at fs, 1.32 V, -40 C, which is the same contest of MA against MD with the word-line at VSS.
+     - MA lengthened to 0.28 um and MD widened to 1.3 um, which keeps a zero being read with an ideal bit-line up to VRD = VDD - 0.735 V at sf, and the write driver's pull-up made strong enough to write a one at fs, 1.32 V, -40 C. VRD's law moved to VDD - 0.70 V, with a window of 30 mV each way (design notes, section Read level and its window).
+     - Rows wordline_read_disturb and read_disturb_mismatch at the law and 30 mV under it (wordline_read_disturb_read_level_low, read_disturb_mismatch_read_level_low), write_one_mismatch and written_one_level; ``wordline`` prints the undershoot and the release's kick on the zero at every corner.

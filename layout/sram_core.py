@@ -4,10 +4,10 @@ import os
 import pya
 
 CELL_WIDTH = 2.32
-CELL_HEIGHT = 4.24
+CELL_HEIGHT = 4.26
 TIE_WIDTH = 2.4
 BITLINE_X = 1.1
-WELL_EDGE = 2.05
+WELL_EDGE = 2.01
 WORDS = 16
 BITS = 16
 OUTPUT = "build/layout/sram_core.gds"
@@ -42,8 +42,8 @@ def contact(cell, x, y):
     box(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
 
 
-access = device("pmos", w="1.2u", l="0.2u", ng="1")
-driver = device("nmosHV", w="1.2u", l="0.45u", ng="1")
+access = device("pmos", w="1.2u", l="0.28u", ng="1")
+driver = device("nmosHV", w="1.3u", l="0.45u", ng="1")
 pull_up = device("pmos", w="0.8u", l="0.25u", ng="1")
 pull_down = device("nmos", w="0.15u", l="0.13u", ng="1")
 precharge = device("pmos", w="1.0u", l="0.13u", ng="1")
@@ -52,54 +52,58 @@ substrate_tap = device("ptap1", w="0.6u", l="0.34u")
 
 # bit cell, VSS rail at the bottom and well at the top
 # MD and MN share their sources with the mirrored neighbour at x = 0 and x = CELL_WIDTH.
-# MA stands as far from the MD edge as MP's active allows, since the BL contacts of mirrored
-# neighbours face each other across that edge.
+# MA stands as far from the MD edge as the ST contact below its gate allows, since the BL contacts of
+# mirrored neighbours face each other across that edge.
+# The well edge is placed at the 0.62 um that NW.d1 asks from MD's active. The tie column's well has the
+# same edge, because the outer MD's source reaches into the tie column.
 cell = layout.create_cell("sram_core_cell")
-place(cell, driver, -0.15, 0.35)
+place(cell, driver, -0.15, 0.33)
 place(cell, pull_down, 1.60, 0.35)
-place(cell, access, 0.44, 2.50)
-place(cell, pull_up, 1.54, 2.50)
-box(cell, "nwell", 0, 2.19, CELL_WIDTH, CELL_HEIGHT)
-box(cell, "psd", 0, 2.20, CELL_WIDTH, 3.98)
+place(cell, access, 0.36, 2.56)
+place(cell, pull_up, 1.54, 2.56)
+box(cell, "nwell", 0, 2.25, CELL_WIDTH, CELL_HEIGHT)
+box(cell, "psd", 0, 2.26, CELL_WIDTH, 4.04)
 
 # rails, word-line and bit-line
 # A VSS line on the MD edge shields each bit-line from its mirrored neighbour's.
-box(cell, "metal1", 0, -0.17, CELL_WIDTH, 0.17)
-box(cell, "metal1", -0.08, -0.17, 0.08, 0.35)
-box(cell, "metal1", 2.24, -0.17, 2.40, 0.63)
-box(cell, "metal1", 0, 3.88, CELL_WIDTH, 4.08)
-box(cell, "poly", 0.73, 3.83, 1.03, 4.13)
-contact(cell, 0.88, 3.98)
-box(cell, "metal1", 0.485, 2.95, 0.695, 3.25)
-via1(cell, 0.59, 3.10)
-box(cell, "metal2", 0.445, 2.995, BITLINE_X + 0.1, 3.205)
+# The VSS rail is only 0.3 um wide and the WL contact sits on the lower edge of its line, because MD's drain
+# below and the WL pads of the mirrored row above set the cell height.
+box(cell, "metal1", 0, -0.15, CELL_WIDTH, 0.15)
+box(cell, "metal1", -0.08, -0.15, 0.08, 0.33)
+box(cell, "metal1", 2.24, -0.15, 2.40, 0.63)
+box(cell, "metal1", 0, 3.94, CELL_WIDTH, 4.14)
+box(cell, "poly", 0.69, 3.87, 0.99, 4.17)
+contact(cell, 0.84, 4.02)
+box(cell, "metal1", 0.405, 3.01, 0.615, 3.31)
+via1(cell, 0.51, 3.16)
+box(cell, "metal2", 0.365, 3.055, BITLINE_X + 0.1, 3.265)
 box(cell, "metal2", BITLINE_X - 0.1, 0, BITLINE_X + 0.1, CELL_HEIGHT)
 box(cell, "metal2", -0.1, 0, 0.1, CELL_HEIGHT)
 via1(cell, 0, 0)
 
 # MP source to the VDD line on the column boundary
 # The VDD line is at minimum width, since the bit-line faces it over the whole column.
-box(cell, "metal1", 2.20, 2.72, 2.44, 3.08)
-via1(cell, 2.32, 2.90)
+box(cell, "metal1", 2.20, 2.78, 2.44, 3.14)
+via1(cell, 2.32, 2.96)
 box(cell, "metal2", CELL_WIDTH - 0.1, 0, CELL_WIDTH + 0.1, CELL_HEIGHT)
 
 # ST: MA and MD drains, and through poly to the inverter gates under the STB strap
-box(cell, "metal1", 0.75, 0.35, 0.92, 2.22)
-box(cell, "metal1", 0.75, 2.02, 1.43, 2.22)
-box(cell, "metal1", 1.065, 2.02, 1.275, 2.60)
-box(cell, "poly", 1.15, 1.95, 1.45, 2.25)
-contact(cell, 1.30, 2.10)
-box(cell, "poly", 1.15, 2.035, 2.10, 2.165)
-box(cell, "poly", 1.88, 2.035, 2.13, 2.33)
-box(cell, "poly", 1.97, 0.70, 2.10, 2.33)
+box(cell, "metal1", 0.75, 0.33, 0.92, 2.28)
+box(cell, "metal1", 0.75, 2.08, 1.43, 2.28)
+box(cell, "metal1", 1.065, 2.08, 1.275, 2.66)
+box(cell, "poly", 1.15, 2.01, 1.45, 2.31)
+contact(cell, 1.30, 2.16)
+box(cell, "poly", 1.15, 2.095, 2.10, 2.225)
+box(cell, "poly", 1.88, 2.095, 2.13, 2.39)
+box(cell, "poly", 1.97, 0.70, 2.10, 2.39)
 
 # STB: MP and MN drains, and through poly to the driver gate under the ST strap
 # The STB contact sits low on its poly line to make room for the ST contact beside MA's gate.
-box(cell, "metal1", 1.61, 0.37, 1.83, 3.30)
-box(cell, "metal1", 1.54, 1.47, 1.83, 1.73)
-box(cell, "poly", 0.19, 1.62, 1.79, 1.75)
-box(cell, "poly", 1.49, 1.45, 1.79, 1.75)
-contact(cell, 1.64, 1.60)
+box(cell, "metal1", 1.61, 0.37, 1.83, 3.36)
+box(cell, "metal1", 1.54, 1.55, 1.83, 1.81)
+box(cell, "poly", 0.19, 1.70, 1.79, 1.83)
+box(cell, "poly", 1.49, 1.53, 1.79, 1.83)
+contact(cell, 1.64, 1.68)
 
 # pair of rows and pair of columns, mirrored so that neighbours share wells, rails and thick oxide
 quad = layout.create_cell("sram_core_quad")
@@ -113,11 +117,11 @@ place(quad, cell, 2 * CELL_WIDTH, CELL_HEIGHT, pya.DTrans.M90)
 # lie within it (NBL.a), so the tie sits on the axis, at least 1 um from the core's side edges, and
 # the word-lines step aside around it.
 tie = layout.create_cell("sram_core_tie")
-box(tie, "nwell", 0, 2.19, TIE_WIDTH, CELL_HEIGHT)
-box(tie, "metal1", 0, -0.17, TIE_WIDTH, 0.17)
-box(tie, "metal1", 0, 3.73, TIE_WIDTH, 3.93)
-box(tie, "metal1", 0, 3.73, 0.3, 4.08)
-box(tie, "metal1", TIE_WIDTH - 0.3, 3.73, TIE_WIDTH, 4.08)
+box(tie, "nwell", 0, 2.25, TIE_WIDTH, CELL_HEIGHT)
+box(tie, "metal1", 0, -0.15, TIE_WIDTH, 0.15)
+box(tie, "metal1", 0, 3.75, TIE_WIDTH, 3.95)
+box(tie, "metal1", 0, 3.75, 0.3, 4.14)
+box(tie, "metal1", TIE_WIDTH - 0.3, 3.75, TIE_WIDTH, 4.14)
 box(tie, "metal2", 0.35, 0, 0.85, CELL_HEIGHT)
 box(tie, "metal2", 1.35, 0, 1.85, CELL_HEIGHT)
 
@@ -206,7 +210,7 @@ box(core, "metal2", left_vdd - 0.25, -WELL_EDGE, left_vdd + 0.25, -1.5)
 labels = [("metal1_text", "PCH_B", 0.55, -0.495), ("metal2_text", "VDD", left_vdd, -1.95),
           ("metal2_text", "VSS", left_vss, -1.95)]
 labels += [("metal2_text", f"BL{bit}", bitline_x(bit), -1.95) for bit in range(BITS)]
-labels += [("metal1_text", f"WL{word}", 0.2, word * CELL_HEIGHT + (0.26 if word % 2 == 0 else 3.98)) for word in range(WORDS)]
+labels += [("metal1_text", f"WL{word}", 0.2, word * CELL_HEIGHT + (0.22 if word % 2 == 0 else 4.04)) for word in range(WORDS)]
 for layer, text, x, y in labels:
     core.shapes(layers[layer]).insert(pya.DText(text, x, y))
 

@@ -80,7 +80,7 @@ def start_state(stored=None, latches=True):
     """Initial conditions of a macro instance Xmacro: a zero background, every DOUT low.
 
     `stored` maps a word to the data it starts with instead, its ones at the level {one_start}, which the deck sets.
-    The drivers' side of the VRD cut starts at {vrd}, as an awake macro holds it, since the benches start in a reset
+    The drivers' side of the VRD cut starts at {vrd + vrd_shift}, the read level of the deck, as an awake macro holds it, since the benches start in a reset
     that holds ISO high and would leave that line wherever the operating point put it.
     Without `latches` the output latches and that line are left to the deck, for a macro that starts asleep.
     """
@@ -100,7 +100,7 @@ def start_state(stored=None, latches=True):
     if latches:
         outputs = " ".join(f"v(xmacro.xsa{bit}.hold)=0 v(xmacro.xsa{bit}.hold_b)={{vdd}}" for bit in range(BITS))
         lines.append(f".ic {outputs}")
-        lines.append(".ic v(xmacro.vrd_int)={vrd}")
+        lines.append(".ic v(xmacro.vrd_int)={vrd + vrd_shift}")
     lines.append("")
     return "\n".join(lines)
 

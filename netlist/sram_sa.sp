@@ -9,31 +9,31 @@ Xref_switch REF PCH_B VREF VDD sg13_lv_pmos w=1.0u l=0.13u
 
 * column dummy
 * REF carries the bit-line's own devices, so that its junctions and overlaps follow the column across corners and the kick lands on equal nodes.
-* The dummies' far terminals float, as the storage nodes and the write driver's inner nodes do, so they add capacitance but draw no leakage from REF.
-Xdummy_access0 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access1 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access2 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access3 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access4 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access5 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access6 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access7 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access8 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access9 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access10 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access11 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access12 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access13 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access14 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
-Xdummy_access15 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.2u
+* The dummies' far terminals float, as the storage nodes and the write driver's inner node do, so they add capacitance but draw no leakage from REF.
+Xdummy_access0 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access1 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access2 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access3 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access4 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access5 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access6 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access7 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access8 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access9 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access10 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access11 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access12 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access13 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access14 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
+Xdummy_access15 REF VDD DUMMY_ST VDD sg13_lv_pmos w=1.2u l=0.28u
 Xdummy_write_n REF VSS DUMMY_PULL_N VSS sg13_lv_nmos w=1.0u l=0.13u
-Xdummy_write_p REF VDD DUMMY_PULL_P VDD sg13_lv_pmos w=2.0u l=0.13u
 
-* bit-line wire
-* 2.75 x 2.75 um gives 11.8 fF (1.5 fF/um2 and 0.04 fF/um of edge). It was sized from the column bench on the
-* extracted core, where the edge column 15 came out about 2 fF heavier than REF with 9 fF here, and the
-* inner bit-lines carry 1 to 1.4 fF more wire than the edge ones.
-Xref_cap REF VSS cap_cmim w=2.75u l=2.75u
+* bit-line wire and the write driver's pull-up
+* A copy of the 6 um pull-up added 3.6 fF to REF at tt, ss and ff alike (column bench with and without
+* it), but in sleep its junction sits 100 mV under its well and leaked into the VREF pin, so the MIM
+* carries that capacitance instead. 2.75 x 2.75 um stood for the wire alone (11.8 fF at 1.5 fF/um2 and
+* 0.04 fF/um of edge), sized from the column bench on the extracted core.
+Xref_cap REF VSS cap_cmim w=3.15u l=3.15u
 
 * StrongARM, always on
 * The latch and its reset sit on VDD, so in sleep SAE falls with VDDP and the reset holds every
@@ -51,7 +51,10 @@ Xin_ref DIFF_REF REF TAIL VSS sg13_lv_nmos w=10.0u l=0.15u
 * 0.6 um, narrow, so the pair runs at low overdrive and high gm/I
 * A wider tail decides faster but passes more of the latch mismatch to the input. At ss, 0.2 um decides faster than 0.13 or 0.3 um.
 Xtail TAIL SAE TAIL_CUT VSS sg13_lv_nmos w=0.6u l=0.2u
-Xtail_cut TAIL_CUT ISO_B VSS VSS sg13_lv_nmos w=2.0u l=0.13u   $ a tenth of the tail's resistance in series
+* thick, since the cut holds VDD off alone in sleep: the 2 um thin cut leaked 1.5 nA over the amplifiers at
+* ss, 1.08 V, 125 C, which the sleep rows could no longer carry once the cells leaked less. It costs about
+* 0.13 ns of SAE to DOUT at ss.
+Xtail_cut TAIL_CUT ISO_B VSS VSS sg13_hv_nmos w=4.0u l=0.45u ng=2
 * SAE comes from the switched rail, so ISO holds it low while VDDP returns
 Xsae_clamp SAE ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 

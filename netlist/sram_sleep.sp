@@ -9,7 +9,7 @@
 * isolation buffers
 * ISO_B drives about 0.6 pF of cut and off-device gates, and ISO_INT only the clamps, so that both
 * have released well before the first access after a wake uses them.
-XISO_B_N ISO_B ISO VSS VSS sg13_lv_nmos w=2.0u l=0.13u       $ drops the off devices well inside the edge before SLP, leaks only awake
+XISO_B_N ISO_B ISO VSS VSS sg13_lv_nmos w=6.0u l=0.13u ng=2 $ ISO_B down, then the clamps on, within a period at ss; leaks only awake
 XISO_B_P ISO_B ISO VDD VDD sg13_hv_pmos w=60u l=0.45u ng=6   $ ISO_B up within about 2 ns at ss
 XISO_INT_N ISO_INT ISO_B VSS VSS sg13_hv_nmos w=12u l=0.45u ng=2 $ releases the clamps within about 1 ns of ISO_B
 XISO_INT_P ISO_INT ISO_B VDD VDD sg13_lv_pmos w=6.0u l=0.13u $ clamps on before SLP rises, leaks only awake
