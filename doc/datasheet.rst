@@ -1,7 +1,7 @@
 nelta-cache 16 x 16 SRAM macro
 ==============================
 
-nelta-cache is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2, for the L1 data cache of a small embedded processor. Its cell has four transistors and no load. A stored one is held by the leakage of the cell's access PMOS against that of its hv NMOS driver, so the array draws less standby current than a 6T array of the same lv devices when hot. A read takes 4.3 ns from the word-line edge to valid data at the worst corner, and every bit is held from 1.08 to 1.32 V and from -40 to 125 C. In retention sleep the periphery is switched off and the macro draws 2.0 uA at ff, 1.32 V, 125 C, 1.83 uA of it in the array, against 7.8 uA idle.
+nelta-cache is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2, for the L1 data cache of a small embedded processor. Its cell has four transistors and no load. A stored one is held by the leakage of the cell's access PMOS against that of its hv NMOS driver, so the array draws less standby current than a 6T array of the same lv devices when hot. A read takes 4.5 ns from the word-line edge to valid data at the worst corner, and every bit is held from 1.08 to 1.32 V and from -40 to 125 C. In retention sleep the periphery is switched off and the macro draws 1.5 uA at ff, 1.32 V, 125 C, 1.37 uA of it in the array, against 7.3 uA idle.
 
 The macro contains the 16 x 16 array with its precharge row (sram_core, drawn), a 4-to-16 NAND decoder, a three-level word-line driver per row, an inverter write driver and a StrongARM sense amplifier per column, buffers on every control input, and a sleep block (sram_sleep) with the periphery's supply switch, its isolation buffers and the cut on VRD. A synthesised sequencer runs each access in eight cycles of a 500 MHz clock.
 
@@ -25,8 +25,8 @@ WRE         in         write: the selected word-line goes to VSS and the write d
 SAE         in         sense enable, the amplifiers decide on its rise
 SLP         in         retention sleep: the periphery's supply switch opens while high
 ISO         in         isolation: precharge on, every word-line at VDD and DOUT low while high
-VRD         in         read level of the word-line, VDD - 0.65 V
-VREF        in         sense reference, VDD - 0.1 V
+VRD         in         read level of the word-line, VDD - 0.70 V, within 30 mV
+VREF        in         sense reference, VDD - 0.12 V
 VDD, VSS    supply     1.08 to 1.32 V
 ==========  =========  ===========================================================================
 
@@ -49,6 +49,36 @@ SLP, ISO                    out         the macro's sleep controls
 ==========================  ==========  ================================================================
 
 VRD and VREF each follow one law in VDD and come from the system through a source impedance of at most 1.5 kOhm (VRD) and 2 kOhm (VREF), the values of every bench. The macro holds 7.8 pF of MIM capacitance on VRD, which returns the word-line's charge when a row opens.
+
+VRD may sit anywhere within 30 mV of its law. The low edge, VDD - 0.73 V, strengthens the read and its disturb of the zeros being read, and is run at sf, 1.08 V, 125 C, also with the first read after a wake from VDDP at ground. The high edge, VDD - 0.67 V, weakens the read, and is run at ss, 1.08 V, -40 C. Every row of ``func``, ``read``, ``wordline`` and the cell's disturb or read current holds at both (CI run J):
+
+====================================================  ==================  ==================  ===============  =========
+Figure                                                Low edge, sf        High edge, ss       Limit            Netlist
+====================================================  ==================  ==================  ===============  =========
+Wrong bits, checkerboard and read benches             0                   0                   0                extracted
+Bit-line signal at SAE (mV)                           281.1               112.9               at least 100     extracted
+Read access, WL edge to DOUT (ns)                     4.50                4.50                at most 6        extracted
+Word-line settling to VRD (ns)                        0.63                0.91                at most 1        schematic
+Read disturb through the driver, bit-lines held at    183.8               527.0               at least 100     schematic
+VDD (mV)
+Read disturb, every one of 50 samples (mV)            322.7                                   at least 100     schematic
+Read current, mean - 3 sigma, 50 samples (uA)                             7.85                at least 1.7     schematic
+Wake from VDDP at ground: lost cells, wrong bits      0, 0                                    0                extracted
+====================================================  ==================  ==================  ===============  =========
+
+The signal's target of 130 mV holds at the law, not at the high edge.
+
+The VRD source sinks the word-lines' charge on every read, and in idle takes the leakage of the drivers' read gates. Positive figures are drawn from the source, negative ones returned to it (``read`` for the mean over the eight cycles of a read, ``standby`` for idle and sleep on a zero background, CI run J, extracted core):
+
+======================================  ========  ========  ========  ========  ========
+Pin current                             tt        ss        ff        fs        sf
+======================================  ========  ========  ========  ========  ========
+VRD, mean over a read (uA)              -3.08     -3.09     -3.41     -3.09     -3.28
+VRD, idle (nA)                          -1.1      -0.06     -281      -0.56     -124
+VRD, asleep (nA)                        -0.60     -0.10     -3.8      -0.90     -0.24
+VREF, idle (nA)                         0.15      0.02      -8.7      0.04      -9.1
+VREF, asleep (nA)                       0.15      0.02      -8.7      0.04      -9.1
+======================================  ========  ========  ========  ========  ========
 
 Access sequence
 ---------------
@@ -102,8 +132,8 @@ Condition              Range                            Note
 =====================  ===============================  =======================================
 VDD                    1.08 to 1.32 V
 Temperature            -40 to 125 C
-VRD                    VDD - 0.65 V                     source impedance at most 1.5 kOhm
-VREF                   VDD - 0.1 V                      source impedance at most 2 kOhm
+VRD                    VDD - 0.70 V, within 30 mV       source impedance at most 1.5 kOhm
+VREF                   VDD - 0.12 V                     source impedance at most 2 kOhm
 Clock                  500 MHz                          eight cycles an access
 VDD source for a wake  2 Ohm, 10 pF at the VDD pin      as the sleep benches feed it
 =====================  ===============================  =======================================
@@ -113,7 +143,7 @@ The corners are tt (1.2 V, 27 C), ss (1.08 V, -40 C, slow passives), ff (1.32 V,
 Characteristics
 ---------------
 
-Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit 65eb752, 2026-12-26 (CI run H below), the final circuits of the retention sleep mode. CI runs E, F and G, on the same circuits, gave the same figure in every row but those of ``wake``, whose start was changed after them. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
+Unless a row says otherwise, the figures come from one run of ``.ci/run`` on a fresh clone of commit c43ed0b, 2026-12-26 (CI run J below), with the cell, write driver and read level of the read-level window. "Extracted" means the drawn core from its extraction with the periphery from its schematics, and "schematic" the block's schematic with junction areas and estimated wire loads.
 
 Read
 ~~~~
@@ -121,27 +151,27 @@ Read
 ======================================  =======  =======  =======  =======  =======  ==========  =========
 Figure                                  tt       ss       ff       fs       sf       Limit       Netlist
 ======================================  =======  =======  =======  =======  =======  ==========  =========
-Read access, WL edge to DOUT (ns)       4.20     4.34     4.23     4.24     4.32     at most 6   extracted
-Bit-line signal at SAE (mV)             172.8    102.6    263.5    125.1    246.4    at least    extracted
+Read access, WL edge to DOUT (ns)       4.29     4.50     4.28     4.32     4.49     at most 6   extracted
+Bit-line signal at SAE (mV)             194.8    135.6    275.2    155.5    259.0    at least    extracted
+                                                                                     130
+Sense margin of a one (mV)              49.4     53.4     46.0     55.8     57.4                 extracted
+Sense margin of a zero (mV)             106.5    59.6     176.7    71.2     143.9                extracted
+Bit-line signal, core alone (mV)        218.1    156.8    300.7    176.6    288.9    at least    extracted
                                                                                      100
-Sense margin of a one (mV)              28.0     34.6     24.8     36.8     36.6                 extracted
-Sense margin of a zero (mV)             108.0    56.1     187.6    67.7     151.5                extracted
-Bit-line signal, core alone (mV)        189.9    118.9    282.8    140.1    268.8    at least    extracted
-                                                                                     100
-Read energy per 16-bit access (pJ)      3.15     2.41     4.39     2.48     2.69     at most 5   extracted
+Read energy per 16-bit access (pJ)      3.19     2.45     4.44     2.53     2.70     at most 5   extracted
                                                                                      (tt)
 Drop across the supply switch, mean     2.5      3.3      2.6      3.0      2.8      at most 30  extracted
 over an access (mV)                                                                  (ss)
-Drop across the supply switch, peak     38.6     33.8     47.4     36.0     35.8                 extracted
+Drop across the supply switch, peak     37.9     33.2     46.6     35.3     35.2                 extracted
 (mV)
-Column capacitance (fF)                 40.58    40.71    39.98    40.61    40.82                extracted
-Word-line settling to VRD (ns)          0.55     0.95     0.40     0.64     0.65     at most 1   schematic
-Sense offset sigma, 50 samples (mV)     5.72     5.00     7.29                       at most 8   schematic
-Read current, 3 sigma weak (uA)                  7.23                                at least    schematic
+Column capacitance (fF)                 42.79    42.89    42.89    42.80    43.41                extracted
+Word-line settling to VRD (ns)          0.52     0.82     0.41     0.61     0.63     at most 1   schematic
+Sense offset sigma, 50 samples (mV)     5.43     4.89     6.54                       at most 8   schematic
+Read current, 3 sigma weak (uA)                  9.90                                at least    schematic
                                                                                      1.7
 ======================================  =======  =======  =======  =======  =======  ==========  =========
 
-The sense margins are the distance of each bit-line from its amplifier's sampled reference at the latch decision, in the read bench, which reads a one that starts at its standby level next to neighbours reading zeros. The core-alone signal reads the farthest cell of the farthest column through a 2 kOhm word-line source (``column``, on signoff/sram_core.toml). The read energy counts the supply switch, since every block draws from the macro's VDD pin. The bit-line of the worst corner is plotted below (``make plots``, extracted).
+The specification's limit on the signal is 100 mV, and 130 mV is the project's target. The sense margins are the distance of each bit-line from its amplifier's sampled reference at the latch decision, in the read bench, which reads a one that starts at its standby level next to neighbours reading zeros. The core-alone signal reads the farthest cell of the farthest column through a 2 kOhm word-line source (``column``, on signoff/sram_core.toml). The read energy counts the supply switch, since every block draws from the macro's VDD pin. The bit-line of the worst corner is plotted below (``make plots``, extracted).
 
 .. image:: plots/bitline_ss.png
 
@@ -151,12 +181,16 @@ Write and disturb
 ==================================================  ==================  ================  =========
 Figure                                              Worst               Limit             Netlist
 ==================================================  ==================  ================  =========
-Peak ST of a written one                            1.474 V (fs, 1.32)  at most 1.65 V    extracted
-Bit-line fall of a write                            0.599 ns (sf)       at most 2 ns      schematic
-Written zero, V_M less MA's level, mean - 3 sigma   29.4 mV (fs)        at least 0        schematic
-Read disturb, every one of 50 samples               335.8 mV (sf)       at least 100 mV   schematic
-Read disturb through the driver's release           201.6 mV (sf)       at least 100 mV   schematic
+Peak ST of a written one                            1.502 V (fs, 1.32)  at most 1.65 V    extracted
+Lowest written one, 10 ns after WLE falls           1.146 V (ff, 1.08)  at least 0.97 V   extracted
+Write room of a one, mean - 3 sigma, 50 samples     47.1 mV (fs, 1.32)  at least 0        schematic
+Bit-line fall of a write                            0.620 ns (sf)       at most 2 ns      schematic
+Written zero, V_M less MA's level, mean - 3 sigma   32.0 mV (fs)        at least 0        schematic
+Read disturb, every one of 50 samples               367.9 mV (sf)       at least 100 mV   schematic
+Read disturb through the driver's release           302.9 mV (sf)       at least 100 mV   schematic
 ==================================================  ==================  ================  =========
+
+The write room is the highest level of the word-line at which a one is still written into a zero through the write driver, which is hardest at fs, 1.32 V, -40 C. The read disturb holds with the bit-line at VDD throughout the read, which is harder than any read of the macro, whose bit-line falls as a zero is read.
 
 Retention
 ~~~~~~~~~
@@ -164,35 +198,35 @@ Retention
 ===================================================  =============  ====================  ===============  =========
 Figure                                               Worst          At                    Limit            Netlist
 ===================================================  =============  ====================  ===============  =========
-Hold margin                                          161.0 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
-Hold margin, mean - 3 sigma, 50 samples              145.8 mV       fs, 1.08 V, -40 C     at least 60 mV   schematic
-Hold margin, mean - 3 sigma, 50 samples, 1.32 V      136.1 mV       ss, 1.32 V, -40 C     at least 60 mV   schematic
-A one under back-to-back zero writes to its column   135.2 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
+Hold margin                                          154.5 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
+Hold margin, mean - 3 sigma, 50 samples              133.6 mV       fs, 1.08 V, -40 C     at least 60 mV   schematic
+Hold margin, mean - 3 sigma, 50 samples, 1.32 V      133.2 mV       ss, 1.32 V, -40 C     at least 60 mV   schematic
+A one under back-to-back zero writes to its column   134.1 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
 ===================================================  =============  ====================  ===============  =========
 
-The 1.32 V mismatch row runs at tt, ss and fs; it gives 205.7 mV at tt and 156.9 mV at fs. Each one is also held for 50 ms in a transient from its written level, which settles within 2.1 mV of the DC balance in every hold run of CI run C (design notes, section Failures met).
+The 1.32 V mismatch row runs at tt, ss and fs; it gives 184.2 mV at tt and 150.5 mV at fs. Each one is also held for 50 ms in a transient from its written level, which settled within 2.1 mV of the DC balance in every hold run of CI run C (design notes, section Failures met); CI run J was not read for that figure.
 
 The hold margin is each storage node's distance from the inverter's trip point in standby. It is smallest cold, where the access device's leakage barely beats the inverter NMOS's gate current. The model gives the margin's mean and sigma over temperature, and from them the retention yield.
 
-Retention of a stored one over temperature at 1.08 V (model, from ``make plots``: ``signoff sim signoff/sram.toml model`` at ss and fs). The margin's mean and sigma were simulated at the temperatures marked "sim." and interpolated at the others. A macro fails when any of its 256 bits has less margin than the limit.
+Retention of a stored one over temperature at 1.08 V (model, ``model`` bench at ss and fs in CI run J, the same bench that ``make plots`` runs). The margin's mean and sigma were simulated at the temperatures marked "sim." and interpolated at the others. A macro fails when any of its 256 bits has less margin than the limit.
 
 =======  ======  ==============  ===============  ====================  ===========================
 Corner   T (C)   Mean (mV)       Sigma (mV)       Bit below 0 mV        Macros with every bit
                                                                         above 120 mV
 =======  ======  ==============  ===============  ====================  ===========================
-ss       -40     160.7 (sim.)    12.4             1.5e-38               0.872
-ss       -35     175.5 (int.)    13.3             7.2e-40               0.9959
-ss       -30     196.8 (sim.)    14.7             6.3e-41               0.99998
-ss       -20     264.1 (sim.)    19.6             8.6e-42               1 - 2e-11
-ss       0       451.1 (sim.)    15.1             below 1e-100          1
-ss       125     503.6 (sim.)    14.6             below 1e-100          1
-fs       -40     193.6 (sim.)    12.3             9.9e-56               0.9999997
-fs       -30     238.6 (sim.)    15.5             4.6e-54               1 - 2e-12
-fs       0       482.8 (sim.)    16.9             below 1e-100          1
-fs       125     555.9 (sim.)    14.4             below 1e-100          1
+ss       -40     154.7 (sim.)    12.6             5.8e-35               0.468
+ss       -35     166.6 (int.)    13.0             5.6e-38               0.958
+ss       -30     184.8 (sim.)    13.8             2.1e-41               0.9997
+ss       -20     245.3 (sim.)    17.0             1.1e-47               1 - 2e-11
+ss       0       442.4 (sim.)    15.2             below 1e-100          1
+ss       125     503.5 (sim.)    14.6             below 1e-100          1
+fs       -40     178.4 (sim.)    11.3             1.7e-56               0.99997
+fs       -30     211.6 (sim.)    12.6             2.3e-63               1 - 5e-11
+fs       0       448.5 (sim.)    19.0             below 1e-100          1
+fs       125     554.9 (sim.)    14.4             below 1e-100          1
 =======  ======  ==============  ===============  ====================  ===========================
 
-No bit is expected to lose its data at any corner or temperature. At ss, 1.08 V, -40 C about one macro in eight has a bit whose margin falls below 120 mV under mismatch, while the specification's 120 mV limit applies to the nominal cell (161.0 mV there) and its 60 mV limit to the mean less three sigma (145.8 mV at fs). The model's hold sigma is 20 to 35 % below that of the 50-sample runs, because it leaves out mobility and W/L mismatch (design notes, section Model of the read and retention), so these yields are optimistic by about that much in sigma.
+No bit is expected to lose its data at any corner or temperature. At ss, 1.08 V, -40 C about half of the macros have a bit whose margin falls below 120 mV under mismatch (one in eight with the first cell, whose margin was 161.0 mV), while the specification's 120 mV limit applies to the nominal cell (154.5 mV there) and its 60 mV limit to the mean less three sigma (133.6 mV at fs). The longer access device of the read-level window leaks less, which costs the cold one 6.5 mV. The model's hold sigma was 20 to 35 % below that of the 50-sample runs with the first cell, because it leaves out mobility and W/L mismatch (design notes, section Model of the read and retention), so these yields are optimistic by about that much in sigma.
 
 .. image:: plots/hold_margin.png
 
@@ -204,29 +238,29 @@ Standby and sleep
 ===================================================  ===========  ===================  ===========  =========
 Figure                                               Value        At                   Limit        Netlist
 ===================================================  ===========  ===================  ===========  =========
-Cell leakage against a 6T cell of the same devices   68.9 %       ff, 1.32 V, 125 C    at most 75   schematic
-Idle macro, zero background                          7751 nA      ff, 1.32 V, 125 C                 extracted
-of which the array                                   1831 nA      ff, 1.32 V, 125 C                 extracted
-Sleeping macro, zero background                      2009 nA      ff, 1.32 V, 125 C                 extracted
-Sleeping macro, one background                       870 nA       ff, 1.32 V, 125 C                 extracted
-Periphery asleep, against the array's mean           14.0 %       ff, 1.32 V, 125 C    at most 25   extracted
-                                                     23.9 %       ss, 1.08 V, 125 C    at most 25   extracted
-Supply switch off, against the array's mean          3.6 %        ff, 1.32 V, 125 C    at most 5    extracted
-Idle macro, zero background                          45.9 nA      tt                                extracted
-Sleeping macro, zero background                      15.4 nA      tt                                extracted
+Cell leakage against a 6T cell of the same devices   56.6 %       ff, 1.32 V, 125 C    at most 75   schematic
+Idle macro, zero background                          7320 nA      ff, 1.32 V, 125 C                 extracted
+of which the array                                   1371 nA      ff, 1.32 V, 125 C                 extracted
+Sleeping macro, zero background                      1507 nA      ff, 1.32 V, 125 C                 extracted
+Sleeping macro, one background                       838 nA       ff, 1.32 V, 125 C                 extracted
+Periphery asleep, against the array's mean           13.1 %       ff, 1.32 V, 125 C    at most 25   extracted
+                                                     24.4 %       ss, 1.08 V, 125 C    at most 25   extracted
+Supply switch off, against the array's mean          4.4 %        ff, 1.32 V, 125 C    at most 5    extracted
+Idle macro, zero background                          43.8 nA      tt                                extracted
+Sleeping macro, zero background                      14.3 nA      tt                                extracted
 ===================================================  ===========  ===================  ===========  =========
 
-The cell leakage misses the stretch goal of 55 %. Most of the idle current is in the periphery, which the sleep mode switches off. The array's own current depends on the data: a one background draws 695 nA at ff, 1.32 V, 125 C against 1831 nA for zeros, so the periphery's share is taken against the mean of the two, as the specification averages the cell's leakage over stored zero and one. Against a one background alone the periphery is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C, over the 25 % budget, and the switch 6.6 % at ff, over its 5 %; that reading stays open until the plan's meaning is settled. At tt the sleeping periphery, 5.9 nA, is about as large as the array's 6.2 nA mean, and cold both are a few nanoamperes or less.
+The cell leakage misses the stretch goal of 55 %. Most of the idle current is in the periphery, which the sleep mode switches off. The array's own current depends on the data: a one background draws 704 nA at ff, 1.32 V, 125 C against 1371 nA for zeros, so the periphery's share is taken against the mean of the two, as the specification averages the cell's leakage over stored zero and one. Against a one background alone the periphery is 19.1 % at ff and 30.1 % at ss, 1.08 V, 125 C, the latter over the 25 % budget, and the switch 6.5 % at ff, over its 5 %; that reading stays open until the reference path is rebuilt. At tt the sleeping periphery, 6.4 nA, is larger than the array's 5.5 nA mean, and cold both are a few nanoamperes or less.
 
 ======  ============  ============  ============  ============  ==========  ===========  ============
 Corner  Idle, zero    Sleep, zero   Sleep, one    Array, mean   Periphery   Share (%)    VDDP asleep
         (nA)          (nA)          (nA)          (nA)          (nA)                     (mV)
 ======  ============  ============  ============  ============  ==========  ===========  ============
-tt      45.9          15.4          8.5           6.19          5.92        95.7         43
-ss      2.93          1.53          0.86          0.39          0.83        211          902
-ff      7751          2009          870           1263          177.3       14.0         3.1
-fs      11.5          3.69          2.49          0.75          2.38        317          694
-sf      2270          694           391           488           54.8        11.2         6.0
+tt      43.8          14.3          9.15          5.45          6.43        118          65
+ss      2.81          1.58          0.89          0.39          0.87        222          903
+ff      7320          1507          838           1037          135.6       13.1         3.3
+fs      11.0          4.01          2.81          0.75          2.71        362          696
+sf      2081          494           389           390           52.2        13.4         6.2
 ======  ============  ============  ============  ============  ==========  ===========  ============
 
 The figures come from ``standby``: 10 us idle, then a sleep to 400 us, the currents averaged at the end of each phase. Cold, the switched rail falls far more slowly than the run, so VDDP is still high there and the sleep figures are those of the first few hundred microseconds.
@@ -238,47 +272,50 @@ Sleep and wake
 Figure                                              tt       ss       ff       fs       sf       Limit        Netlist
 ==================================================  =======  =======  =======  =======  =======  ===========  =========
 Wrong DOUT bits and lost cells over a sleep         0        0        0        0        0        0            extracted
-Wake, SLP's fall to VDDP within 30 mV, from 0 V     1.83     3.46     1.38     2.59     2.46     at most 4    extracted
+Wrong DOUT bits, first read after a wake            0        0        0        0        0        0            extracted
+Wake, SLP's fall to VDDP within 30 mV, from 0 V     1.85     3.50     1.40     2.63     6.14     at most 4    extracted
 (ns)                                                                                             (ss)
-VDD dip at the pin in a wake (mV)                   6.7      2.9      11.9     3.5      5.2      at most 50   extracted
-Lowest word-line under VDD, sleep and wake (mV)     1.7      5.9      2.1      1.6      1.4      at most 50   extracted
-Lowest bit-line under VDD, sleep and wake (mV)      0.4      0.5      0.7      0.5      0.3      at most 50   extracted
-Highest DOUT while ISO is high (mV)                 4.5      28.0     6.3      2.9      4.2      at most 100  extracted
-Bit-line signal, first read after a wake (mV)       186.4    115.2    279.0    137.0    258.5                 extracted
-VRD under its level at that read's SAE (mV)         10.0     8.8      13.0     8.2      8.4                   extracted
-VDDP at the end of a 5 us sleep (mV)                1162     1108     1.8      1092     5.7      at most 100  extracted
+VDD dip at the pin in a wake (mV)                   6.6      2.9      11.8     3.5      5.2      at most 50   extracted
+Lowest word-line under VDD, sleep and wake (mV)     1.7      5.5      2.1      1.6      1.4      at most 50   extracted
+Lowest bit-line under VDD, sleep and wake (mV)      0.6      0.5      1.8      0.6      0.7      at most 50   extracted
+Highest DOUT while ISO is high (mV)                 4.4      2.7      6.2      2.9      4.2      at most 100  extracted
+Bit-line signal, first read after a wake (mV)       206.7    147.2    288.1    166.6    269.0                 extracted
+VRD under its level at that read's SAE (mV)         8.3      7.4      11.0     6.7      6.6                   extracted
+VDDP at the end of a 5 us sleep (mV)                1163     1107     2.0      1092     6.3      at most 100  extracted
                                                                                                  (ff)
 ==================================================  =======  =======  =======  =======  =======  ===========  =========
 
-``sleep`` writes and reads words 0 and 15 of a checkerboard through the cosimulated sequencer, sleeps 5 us with its clock stopped, wakes and reads them again, and checks every cell. ``wake`` wakes the macro from VDDP held at 0, 35 % and 70 % of VDD, with the output latches at random, and reads word 14, whose ones start at their standby level. The figures are the worst of both benches at each corner; the first read's figures are those of ``wake``, whose drivers' side of the VRD cut starts at ground, below anywhere a sleep leaves it, so that the wake dumps the most charge on the VRD pin. The supply switch is a thick-oxide PMOS of 560 um in two sections, 240 and 320 um, with about 0.8 pF of gate and 599 um2 in the kit's device cells (``make switch-area``), 18.8 % of sram_core. VDDP has no decoupling of its own.
+The wake at sf, 1.08 V, 125 C reaches the 30 mV band 2.5 ns after SLP falls, as before, but VDDP dips some 30 mV again when ISO releases the clamps and the switched logic charges its nodes, and the bench takes the last entry into the band, 6.1 ns after SLP. The row holds the wake at ss, where the switch is weakest, and the first read after the wake at sf meets every row.
+
+``sleep`` writes and reads words 0 and 15 of a checkerboard through the cosimulated sequencer, sleeps 5 us with its clock stopped, wakes and reads them again, and checks every cell. ``wake`` wakes the macro from VDDP held at 0, 35 % and 70 % of VDD, with the output latches at random, and reads word 14, whose ones start at their standby level. The figures are the worst of both benches at each corner; the first read's figures are those of ``wake``, whose drivers' side of the VRD cut starts at ground, below anywhere a sleep leaves it, so that the wake dumps the most charge on the VRD pin. The supply switch is a thick-oxide PMOS of 560 um in two sections, 240 and 320 um, with about 0.8 pF of gate and 599 um2 in the kit's device cells (``make switch-area``), 18.7 % of sram_core. VDDP has no decoupling of its own.
 
 Model
 ~~~~~
 
-The model (``nelta/model.py``) predicts the bit-line signal from the cell's read current, the column's extracted capacitance and the word-line's settling, each simulated at the corner in hand, and is compared with a transistor read of the extracted core in the same run (``model`` bench, CI run H).
+The model (``nelta/model.py``) predicts the bit-line signal from the cell's read current, the column's extracted capacitance and the word-line's settling, each simulated at the corner in hand, and is compared with a transistor read of the extracted core in the same run (``model`` bench, CI run J).
 
 =====================================================  =======  =======  =======  =======  =======  ============
 Figure                                                 tt       ss       ff       fs       sf       Limit
 =====================================================  =======  =======  =======  =======  =======  ============
-Bit-line signal, model (mV)                            175.5    105.3    256.7    126.5    243.1
-Bit-line signal, extracted transistors (mV)            177.7    106.8    268.0    129.2    251.6
-Difference (%)                                         1.2      1.5      4.2      2.1      3.4      at most 15
-Signal of a three-sigma weak cell, model (mV)          170.9    100.0    252.4    121.6    239.1
-Sense margin: half that less 3 offset sigmas (mV)      68.5     35.0     105.2    45.0     102.4    at least 10
-Sense-limited access time, model (ns)                  1.08     1.85     0.80     1.46     1.17
+Bit-line signal, model (mV)                            196.2    137.7    267.8    158.0    254.6
+Bit-line signal, extracted transistors (mV)            200.6    140.9    280.7    160.9    265.2
+Difference (%)                                         2.2      2.3      4.6      1.8      4.0      at most 15
+Sense margin: half a weak cell's signal less 3 offset  80.2     52.2     113.0    61.8     109.5    at least 10
+sigmas (mV)
+Sense-limited access time, model (ns)                  1.15     1.76     0.94     1.27     1.43
 =====================================================  =======  =======  =======  =======  =======  ============
 
-The sense-limited access time is the word-line's settling, the time for a weak cell to reach six offset sigmas, and the latch delay. The sequencer fires SAE two periods after the word-line edge, so the macro's access time is the 4.2 to 4.3 ns of the read table.
+The sense-limited access time is the word-line's settling, the time for a weak cell to reach six offset sigmas, and the latch delay. The sequencer fires SAE two periods after the word-line edge, so the macro's access time is the 4.3 to 4.5 ns of the read table.
 
 Sequencer
 ~~~~~~~~~
 
-The sequencer's self-checking bench in Icarus runs 600 accesses with sleeps among them around a behavioural model of the macro, and makes 66720 checks of the controls' edges, the sleep sequence, READY and the data, with no failure. After reset no output bit is unknown. The routed sequencer has a worst setup slack of 0.137 ns (slow corner, 1.08 V, 125 C) and a worst hold slack of 0.165 ns (fast corner, 1.32 V, -40 C) with a 5 % derate, and no routing, antenna, slew, capacitance or fanout violation (``seq`` and ``flow`` benches, CI run H).
+The sequencer's self-checking bench in Icarus runs 600 accesses with sleeps among them around a behavioural model of the macro, and makes 66720 checks of the controls' edges, the sleep sequence, READY and the data, with no failure. After reset no output bit is unknown. The routed sequencer has a worst setup slack of 0.137 ns (slow corner, 1.08 V, 125 C) and a worst hold slack of 0.165 ns (fast corner, 1.32 V, -40 C) with a 5 % derate, and no routing, antenna, slew, capacitance or fanout violation (``seq`` and ``flow`` benches, CI run J).
 
 Area and layout
 ---------------
 
-The drawn core (array and precharge row) is 44.32 x 71.94 um, 3188 um2, with a cell of 2.32 x 4.24 um (``make layout``). It passes the kit's DRC and LVS, and its extraction gives every bit-line 13.7 to 13.8 fF of wiring. The periphery is not drawn. Its largest part is the 7.8 pF MIM on VRD, 5184 um2; the supply switch takes 599 um2. The sequencer, routed with sg13g2_stdcell, uses 196 cells and 3358 um2 in a 100 x 100 um core (``sh flow/run.sh``).
+The drawn core (array and precharge row) is 44.32 x 72.18 um, 3199 um2, with a cell of 2.32 x 4.26 um (``make layout``). It passes the kit's DRC and LVS in CI run J. The extraction of the first drawing gave every bit-line 13.7 to 13.8 fF of wiring, and the cell is 0.5 % taller now. The periphery is not drawn. Its largest part is the 7.8 pF MIM on VRD, 5184 um2; the supply switch takes 599 um2. The sequencer, routed with sg13g2_stdcell, uses 196 cells and 3358 um2 in a 100 x 100 um core (``sh flow/run.sh``).
 
 .. image:: layout.png
 
@@ -302,5 +339,6 @@ CI run E      ``.ci/run`` on a fresh clone of commit e2c7d7b with an empty HOME,
 CI run F      ``.ci/run`` on a fresh clone of commit 43712c8 with an empty HOME, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, and the same figure in every row as CI run E
 CI run G      ``.ci/run`` on a fresh clone of commit 1ce88d4 (documents and the pending list changed since 43712c8) with an empty HOME, 2026-12-26: both configurations SIGNOFF PASS, 1934 s of wall time with no other work on the machine
 CI run H      ``.ci/run`` on a fresh clone of commit 65eb752 with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 1922 s of wall time with no other work on the machine; the wake bench starts the VRD line at ground
-make plots    ``make plots`` on the tree of commit e2c7d7b, 2026-12-25: the circuits, benches and model of CI run E
+CI run J      ``.ci/run`` on a fresh clone of commit c43ed0b with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2142 s of wall time with no other work on the machine; the cell, write driver and read level of the read-level window
+make plots    ``make plots`` on the tree of commit c43ed0b, 2026-12-26: the circuits, benches and model of CI run J
 ============  ===================================================================================

@@ -14,85 +14,147 @@ What the sweeps showed was not what the plan expected, and it changed the order 
 * A zero written through MA stalls where MA runs out of overdrive. At fs, 1.08 V, -40 C a bare MA reaches only 0.47 V in the 6 ns pulse, and ST near V_M is slowed further by the inverter's Miller capacitance. With V_M at 0.49 V the cell stayed at a weak one (ST 0.53 V, STB 0.17 V) after the pulse.
 * A wider MA at minimum length broke the leakage row (87 % of the 6T cell at W 0.5 um). A longer MA did not: at L 0.2 um the hot off-current at 1.32 V drain bias falls by about half, while the end of a write, at 0.5 V drain bias, slows much less.
 
-Sizes chosen, with the figures of the ``cell`` bench (nominal devices, schematic):
+Sizes chosen, with the figures of the ``cell``, ``hold`` and ``write_one`` benches (nominal devices, schematic, ``signoff sim signoff/sram.toml cell hold write_one --corner fs,ss,sf --at vdd=1.08,1.32 --samples 0`` on the tree of commit c43ed0b):
 
-=====  ======================  =========================================================
+=====  ======================  ==============================================================================
 Dev.   Size (W/L, um)           Reason
-=====  ======================  =========================================================
-MA     1.2 / 0.2 (lv PMOS)      written zero under mismatch at fs, 1.08 V, -40 C; leakage
-MD     1.2 / 0.45 (hv NMOS)     read disturb at sf, 1.08 V, 125 C, with VRD = VDD - 0.65 V
+=====  ======================  ==============================================================================
+MA     1.2 / 0.28 (lv PMOS)     written zero under mismatch at fs, 1.08 V, -40 C; the read level's window; leakage
+MD     1.3 / 0.45 (hv NMOS)     read disturb at sf, 1.08 V, 125 C, bounded by the write of a one at fs, 1.32 V, -40 C
 MP     0.8 / 0.25 (lv PMOS)     V_M above the written-zero level; narrow for a cold one
 MN     0.15 / 0.13 (lv NMOS)    minimum gate area
-=====  ======================  =========================================================
+=====  ======================  ==============================================================================
 
-================  ======  =========  ==========  ===========  ==================
-Corner            V_M     MA alone   read (uA)   disturb      hold margin (mV)
-                  (V)     (V)                    margin (mV)
-================  ======  =========  ==========  ===========  ==================
-fs 1.08 V -40 C   0.531   0.454      10.2        493          194
-fs 1.32 V -40 C   0.643   0.482      10.6        616          201
-ss 1.08 V -40 C   0.580   0.476      8.26        537          161
-ss 1.32 V -40 C   0.694   0.504      8.64        667          178
-sf 1.08 V 125 C   0.590   0.273      19.5        373          490
-sf 1.32 V 125 C   0.700   0.302      20.2        586          619
-================  ======  =========  ==========  ===========  ==================
+================  ======  =========  ==========  ===========  ===========  ==========
+Corner            V_M     MA alone   read (uA)   disturb      hold         write room
+                  (V)     (V)                    margin (mV)  margin (mV)  (mV)
+================  ======  =========  ==========  ===========  ===========  ==========
+fs 1.08 V -40 C   0.531   0.452      12.7        486          178          83
+fs 1.32 V -40 C   0.643   0.481      12.9        612          194          86
+ss 1.08 V -40 C   0.580   0.472      10.8        526          154          186
+ss 1.32 V -40 C   0.694   0.501      11.1        661          175          186
+sf 1.08 V 125 C   0.590   0.284      19.3        400          490          336
+sf 1.32 V 125 C   0.700   0.314      19.7        595          619          380
+================  ======  =========  ==========  ===========  ===========  ==========
 
-"MA alone" is the level that ST reaches through MA by the end of the write pulse with STB held at VSS. The read current is taken with the word-line at VRD and the bit-line at VDD, and the disturb margin is V_M less the peak ST of a zero during a 4 ns read. The hold margin is from the ``hold`` bench. Leakage at ff, 1.32 V, 125 C is 68.9 % of the 6T reference (``leak`` bench).
+"MA alone" is the level that ST reaches through MA by the end of the write pulse with STB held at VSS. The read current is taken with the word-line at VRD (VDD - 0.70 V) and the bit-line at VDD, and the disturb margin is V_M less the peak ST of a zero during a 4 ns read. The hold margin is from the ``hold`` bench. The write room is the highest level of the word-line at which a one is still written into a zero through the write driver (``write_one``, section Write driver). Leakage at ff, 1.32 V, 125 C is 56.6 % of the 6T reference (``leak`` bench).
 
-The conflict between cold retention and hot leakage did close by sizing at nominal devices: the smallest hold margin is 161 mV (ss, 1.08 V, -40 C) against 120 mV, and leakage is 68.9 % against 75 %. The stretch goal of 55 % is missed, because the wider MA that the written zero needs under mismatch costs leakage.
+The first sizes were MA 1.2/0.2 um and MD 1.2/0.45 um, with VRD = VDD - 0.65 V. They were changed to give the read level a window (section Read level and its window). The conflict between cold retention and hot leakage closes with either: the smallest hold margin is now 154 mV (ss, 1.08 V, -40 C, 161 mV before) against 120 mV, and leakage is 56.6 % (68.9 % before) against 75 %. The stretch goal of 55 % is still missed, because MA must stay 1.2 um wide for the written zero under mismatch.
 
-A written one overshoots VDD when the word-line returns to VDD, through MA's gate-drain capacitance. On the schematic it reached 1.57 V at ss, 1.32 V. On the extraction, written through the write drivers, ``write`` gives 1.495 V there, against the 1.65 V that the SG13G2 Process Specification (section 2.1) allows on lv gates at 125 C. The project row written_one_peak holds it at every corner and both supplies.
+A written one overshoots VDD when the word-line returns to VDD, through MA's gate-drain capacitance. On the schematic it reached 1.57 V at ss, 1.32 V. On the extraction, written through the write drivers, ``write`` gives at most 1.502 V, at fs, 1.32 V (CI run J), against the 1.65 V that the SG13G2 Process Specification (section 2.1) allows on lv gates at 125 C. The project row written_one_peak holds it at every corner and both supplies.
 
-Read level and reference
-------------------------
+Read level and its window
+-------------------------
 
-VRD and VREF each follow one law in VDD, set in ``benches/levels.sp`` for every bench: VRD = VDD - 0.65 V and VREF = VDD - 0.1 V. Both come from the bench through a real source impedance (1.5 kOhm for VRD, 2 kOhm for VREF).
+VRD and VREF each follow one law in VDD, set in ``benches/levels.sp`` for every bench: VRD = VDD - 0.70 V and VREF = VDD - 0.12 V. Both come from the bench through a real source impedance (1.5 kOhm for VRD, 2 kOhm for VREF). VRD may sit anywhere within 30 mV of its law. The benches that run an edge of that window move their own VRD source by ``vrd_shift``, and the rows of each edge run at the corner where it is worst: the low edge (VDD - 0.73 V), which strengthens the read and its disturb, at sf, 1.08 V, 125 C, and the high edge (VDD - 0.67 V), which weakens the read, at ss, 1.08 V, -40 C.
 
-The read current is steep in VRD, because MA sits near threshold at the read level: at ss, 1.08 V, -40 C it is 2.5 uA with a 0.55 V drop and 8.3 uA with 0.65 V. The word-line driver's transmission gate is also slowest when the drop leaves both of its devices near threshold at ss, -40 C. A larger drop helps both, and the read disturb that it brings at sf, 1.08 V, 125 C is held by a wider MD (1.2 um), which keeps a read zero 373 mV under V_M there with the bit-line held at VDD. VREF sits midway between the lowest one (VDD - 55 mV at ff, 125 C, after the droop of the 6 ns float) and the highest zero (VDD - 156 mV at ss, -40 C), both at sense time in the ``read`` bench.
+A read is a weak write. With the word-line at VRD, MA lifts a stored zero against MD exactly as it lifts it to a one in a write with the word-line at VSS, and once MA's current beats what MD can sink at saturation, ST runs to the bit-line and the zero is lost. So the two contests share one ratio of MA to MD, and they bind at opposite corners: the read at sf, 1.08 V, 125 C, where MA is fast and MD slow, and the write at fs, 1.32 V, -40 C, where MD is fastest against MA. The bit-line signal at ss, in turn, depends on VDD - VRD almost alone, because the zero's bit-line stops falling where MA runs out of gate drive (section Read path on the extraction). Widening MD moves the read's flip point away from VRD and takes the write's room with it. Lengthening MA does a little better, since MA's current at the read level, near threshold, falls faster with length than its current with the word-line at VSS.
+
+The first sizes (MA 1.2/0.2 um, MD 1.2/0.45 um) flipped a zero being read, with the bit-line held at VDD by an ideal source, once VRD was 20 mV under VDD - 0.65 V at sf, and gave 102.6 mV of signal at ss. Single-cell sweeps over MA's width and length and MD's width, run outside the project with nominal devices on scratch decks (a cell with the bit-line held ideally at VDD and a 4 ns read through 1.5 kOhm, a write of a one at fs, 1.32 V, -40 C with the bit-line at VDD through 300 Ohm over 50 mismatch samples, and one zero and one sagged one on a floating column for the signal), gave this picture of the choice, where the read disturb fails at the first level of a 5 or 10 mV sweep that flips the zero or leaves it less than 100 mV under V_M:
+
+===================  ==========================  ==========================================
+MA / MD (um)         Disturb fails at VDD - VRD  Ones written at fs, 1.32 V, -40 C
+===================  ==========================  ==========================================
+1.2/0.2, 1.2         0.66 V                      50 of 50
+1.2/0.2, 1.6         0.715 V                     50 of 50
+1.2/0.2, 2.0         0.77 V                      none, even without mismatch
+1.2/0.25, 1.5        0.745 V                     50 of 50
+1.2/0.25, 1.6        0.76 V                      35 of 50
+1.2/0.3, 1.4         0.765 V                     43 of 50
+1.2/0.28, 1.3        0.735 V                     50 of 50
+===================  ==========================  ==========================================
+
+MA 1.2/0.28 um with MD 1.3/0.45 um was taken. 30 mV of window under a law of VDD - 0.70 V puts the low edge at VDD - 0.73 V, where ``wordline`` keeps 183.8 mV of disturb margin at sf (CI run J), and 145.6 mV 5 mV further down (on a scratch copy), so the low edge sits just inside the cliff. The signal at ss is 135.6 mV at the law and 112.9 mV at the high edge (``read``, CI run J). The write of a one keeps 47 mV of room at mean less three sigma at fs, 1.32 V, -40 C (row write_one_mismatch), after its driver was strengthened (section Write driver). Each further 0.1 um of MD gives about 15 mV more of read window and costs about 40 mV of that room: with MD at 1.4 um it is 5.5 mV, at 1.5 um -36.5 mV (``write_one`` on scratch copies). The cell is 0.02 um taller (section Core layout).
+
+The signal target of 130 mV holds at the law at every corner, not at the high edge, where ss gives 112.9 mV against the specification's 100 mV. A law 30 mV lower would put the low edge past the flip point, and a wider MD would take the write's room at fs, 1.32 V, -40 C.
+
+The word-line bench and the cell bench once disagreed on where a zero flips at sf (W5 in the design review table). The cell bench holds its bit-line at VDD through 2 kOhm, and the read current of about 20 uA pulls that bit-line some 40 mV down, which weakens MA by as much. The word-line bench holds its bit-lines with an ideal source. The lone cell with an ideal bit-line flips 20 mV under VDD - 0.65 V, where ``wordline`` flipped it, so the driver's transient was not the cause. Both benches are kept as they are: the ideal source is the harder case, and the read disturb rows of both hold at the law and at the low edge.
+
+VREF sits midway between the lowest one and the highest zero at the latch decision. With VRD 50 mV lower the zeros fall further, and VDD - 0.1 V left the one's margin at 22.9 mV at ff against 71.9 mV for the zero at ss, and a first read after a wake at ff read six ones as zeros (``wake``), its reference sampled above VREF while the line recovered from the wake. VREF at VDD - 0.12 V leaves at least 46.0 mV for a one (ff) and 59.6 mV for a zero (ss), 49.7 mV at the high edge (``read``, CI run J).
 
 Sense amplifier
 ---------------
 
 Each amplifier samples VREF onto its own reference node during precharge. The StrongARM input pair (10/0.15 um, 1.5 um2 of gate) kicks both inputs down by about 290 mV at the decision, so the two inputs must carry the same capacitance, or the kick leaves a bias. The residue is about 2.9 mV per percent of mismatch: the first cut's 4 x 4 um MIM against a real column left -16.7, -6.1 and -32.8 mV at tt, ss and ff (``sa`` on copies with the old MIM).
 
-REF therefore carries the column's own devices: sixteen copies of the access device with their gates at VDD, the write driver's two output devices held off, and the reference switch, which copies the precharge device. Their far terminals float, as the storage nodes and the driver's inner nodes do. A MIM of 2.75 x 2.75 um (11.8 fF) stands for the bit-line wire alone. It was sized from ``column`` on the extracted core, where the edge column came out about 2 fF heavier than REF with a 9 fF MIM, and the inner columns carry 1 to 1.4 fF more wire than the edge ones when their neighbours stand still. When every amplifier kicks together the neighbours move together, and the inner and edge columns look alike.
+REF therefore carries the column's own devices: sixteen copies of the access device with their gates at VDD, the write driver's pull-down held off, and the reference switch, which copies the precharge device. Their far terminals float, as the storage nodes and the driver's inner node do. A MIM stands for the bit-line wire and for the write driver's pull-up. For the wire alone it was 2.75 x 2.75 um (11.8 fF), sized from ``column`` on the extracted core, where the edge column came out about 2 fF heavier than REF with a 9 fF MIM, and the inner columns carry 1 to 1.4 fF more wire than the edge ones when their neighbours stand still. When every amplifier kicks together the neighbours move together, and the inner and edge columns look alike. A copy of the 6 um pull-up of section Write driver added 3.6 fF to REF at tt, ss and ff alike, but its junction sat 100 mV under its well in sleep and leaked into the VREF pin, so the MIM carries that capacitance instead and is now 3.15 x 3.15 um.
 
 ======  ================  =================  ============
 Corner  Column (fF)       REF (fF)           Difference
 ======  ================  =================  ============
-tt      40.58             40.72              +0.3 %
-ss      40.71             41.86              +2.8 %
-ff      39.98             39.70              -0.7 %
-fs      40.61             40.75              +0.3 %
-sf      40.82             41.08              +0.6 %
+tt      42.79             42.64              -0.4 %
+ss      42.89             44.10              +2.8 %
+ff      42.89             41.28              -3.7 %
+fs      42.80             42.67              -0.3 %
+sf      43.41             42.99              -1.0 %
 ======  ================  =================  ============
 
-These are from ``column`` on the extracted core (column 15, an edge column, with its amplifier and write driver), by a known charge into each floating node, in the CI run of commit ac680fb. In ``sa``, whose column is sixteen real cells, a precharge, a disabled write driver and 12 fF of wire, the kick residue at the decision is -1.3 mV at tt.
+These are from ``column`` on the extracted core (column 15, an edge column, with its amplifier and write driver), by a known charge into each floating node, in CI run J. Before the write driver and the cell changed, CI run of commit ac680fb gave 40.58 against 40.72 fF at tt, +2.8 % at ss and -0.7 % at ff. The MIM follows the passives' corner and the devices it replaced did not, so REF is now lighter at ff and heavier at ss than before. In ``sa``, whose column is sixteen real cells, a precharge, a disabled write driver and 12 fF of wire, the kick residue at the decision is -1.3 mV at tt.
 
 The offset is found by bisection in ``sa_offset``: seven halvings of a 80 mV window with ``alterparam`` and ``reset`` in one mismatch sample, then a check of either end that the search ran into. With the first sizes its sigma over 50 samples was 8.63 mV at ff, over the 8 mV budget, because at ff the latch NMOS's mismatch reaches the input undivided. The latch NMOS went from 2.0/0.4 to 3.0/0.4 um, the tail from 0.6/0.13 to 0.6/0.2 um, and the set and clear inverters to twice minimum to keep SAE to DOUT at 0.788 ns at ss. The sigma is now 5.32, 4.74 and 7.30 mV at tt, ss and ff (50 samples each, row sense_offset, in the CI run of commit ac680fb).
 
-For the sleep mode the StrongARM latch and its reset moved to VDD, the tail got a 2 um cut on ISO_B, and the output stage became a NOR with ISO (section Retention sleep). The sigma is 5.72, 5.00 and 7.29 mV at tt, ss and ff after the change (CI run of commit e2c7d7b), against 5.32, 4.74 and 7.30 mV before.
+For the sleep mode the StrongARM latch and its reset moved to VDD, the tail got a 2 um cut on ISO_B, and the output stage became a NOR with ISO (section Retention sleep). The sigma is 5.72, 5.00 and 7.29 mV at tt, ss and ff after the change (CI run of commit e2c7d7b), against 5.32, 4.74 and 7.30 mV before. The cut is now a thick 4 um NMOS (section Failures met), and the sigma is 5.43, 4.89 and 6.54 mV at tt, ss and ff in CI run J, with the column 2 fF heavier.
 
 Core layout
 -----------
 
-``layout/sram_core.py`` draws the core from the kit's device cells: one cell of 2.32 x 4.24 um, mirrored in pairs of rows and columns and arrayed as two halves of 8 columns with a tie column at each end and between columns 7 and 8. The core is 44.32 x 71.94 um (3188 um2). Bit-lines run vertically on Metal2, word-lines horizontally on Metal1, and word 0 sits next to the precharge row. The script also measures two of the kit's rules on its own output (``layout/rules.py``): the farthest N+ area lies 10.28 um from a substrate tie (LU.b, at most 20 um), and the smallest space beside a wide Metal1 or Metal2 line is 0.51 and 0.25 um. ``doc/layout.png`` was made by ``make layout-png``.
+``layout/sram_core.py`` draws the core from the kit's device cells: one cell of 2.32 x 4.26 um, mirrored in pairs of rows and columns and arrayed as two halves of 8 columns with a tie column at each end and between columns 7 and 8. The core is 44.32 x 72.18 um (3199 um2). Bit-lines run vertically on Metal2, word-lines horizontally on Metal1, and word 0 sits next to the precharge row. The script also measures two of the kit's rules on its own output (``layout/rules.py``): the farthest N+ area lies 10.29 um from a substrate tie (LU.b, at most 20 um), and the smallest space beside a wide Metal1 or Metal2 line is 0.47 and 0.25 um. ``doc/layout.png`` was made by ``make layout-png``.
+
+The cell was 2.32 x 4.24 um with MA 1.2/0.2 um and MD 1.2/0.45 um. MD's 0.1 um of extra width cost only 0.02 um of height. The well edge now sits at exactly the 0.62 um that NW.d1 asks from MD's active, the word-line poly pads of mirrored rows at their 0.18 um minimum space, the word-line contact on the lower edge of its Metal1 line, and the VSS rail is 0.30 um wide instead of 0.34, which lets MD move down. MA grew 0.08 um towards the MD edge, so its storage-node side and MP stayed in place. With the rail at 0.34 um and the contact centred the cell would be 4.30 um tall. Trial variants one hundredth of a micrometre tighter each broke a rule (NW.d1, Gat.b or M1.b) in the kit's DRC.
 
 In the first drawing the two bit-lines of each mirrored pair faced each other across their shared edge and coupled by 4.1 fF of 14.8 fF. A one read next to neighbours reading zeros lost about 12 mV more than on an edge column. A 0.2 um VSS line on Metal2 now runs along that edge, and the access device moved 0.33 um away from it. The coupling fell to 0.66 fF and every bit-line carries 13.7 to 13.8 fF of wiring (``signoff extract``).
 
 Read path on the extraction
 ---------------------------
 
-``read`` starts words 14 and 15 with the checkerboards 0xAAAA and 0x5555, their ones at 0.48 VDD + 120 mV. That level is below V_M + 120 mV at every corner, since V_M is 0.487 VDD at fs and higher elsewhere (``cell`` at 1.08, 1.2 and 1.32 V), so the bench reads a one that has sagged as far as the hold row allows. It is lower than that limit by 81 mV at ss and 21 mV at fs, which the row read_standby_one_start prints. A level per corner would need the cell's trip point before the transient, and a second analysis stops the cosimulated sequencer. The bench then writes word 15, reads it twice in a row, writes the inverse, reads it, and reads the all-zero word 0 for the energy.
+``read`` starts words 14 and 15 with the checkerboards 0xAAAA and 0x5555, their ones at 0.48 VDD + 120 mV. That level is below V_M + 120 mV at every corner, since V_M is 0.487 VDD at fs and higher elsewhere (``cell`` at 1.08, 1.2 and 1.32 V), so the bench reads a one that has sagged as far as the hold row allows. It is lower than that limit by 81 mV at ss, 21 mV at fs and 15 mV at ff, which the row read_standby_one_start prints (CI run J). A level per corner would need the cell's trip point before the transient, and a second analysis stops the cosimulated sequencer. The bench then writes word 15, reads it twice in a row, writes the inverse, reads it, and reads the all-zero word 0 for the energy.
 
-At ss on the extraction a one that has sat in standby loses about 48 mV before sense enable (about 27 mV of it to the storage node's own charge, the rest to its neighbours and the 15 zeros of its column), while a zero falls about 140 mV. The zero's fall is limited by the read level rather than by time, because MA's source falls with the bit-line and MA runs out of gate drive about 150 mV below VDD at ss, -40 C. This is why the bit-line signal at ss is only a little above 100 mV even with the word-line settled in 0.9 ns. ``column``, with its word-line driven through 2 kOhm, shows the lever: 119, 143 and 184 mV at ss for VRD at VDD - 0.65, 0.68 and 0.73 V. A lower read level is held back by the read disturb at sf, 1.08 V, 125 C. With MD at 1.2 um the zero flips beyond VDD - 0.72 V in ``cell`` and already at VDD - 0.68 V in ``wordline``, whose driver adds its release transient, while MD at 1.6 um holds 324 to 423 mV of disturb margin over 50 samples at VDD - 0.73 V. That change needs a taller cell, so it is left for the next revision of the cell.
+At ss on the extraction a one that has sat in standby loses about 48 mV before sense enable (about 27 mV of it to the storage node's own charge, the rest to its neighbours and the 15 zeros of its column), while a zero falls about 140 mV (first sizes, VRD = VDD - 0.65 V). The zero's fall is limited by the read level rather than by time, because MA's source falls with the bit-line and MA runs out of gate drive about 150 mV below VDD at ss, -40 C. So at ss the signal grows by about 8 mV for every 10 mV that VRD is lowered: ``read`` on the first sizes gave 102.6, 126.3, 142.0 and 165.3 mV at VDD - 0.65, 0.68, 0.70 and 0.73 V (``signoff sim signoff/sram.toml read --corner ss --at vrd_shift=...`` on a scratch copy). That is the lever that section Read level and its window spends.
 
-The read current row uses this arithmetic. The column is 40.7 fF at ss (``column``), the budget is 100 mV plus three sigmas of an 8 mV offset, and the window is 4 ns less the 1 ns that the word-line may take to settle (row wordline_read_settle). This needs 40.7 fF x 124 mV / 3 ns = 1.7 uA. ``cell`` gives 7.23 uA at mean minus three sigma over 50 samples at ss. That figure is taken with the bit-line held at VDD, so it overstates the current that flows while the bit-line falls, and the bit-line signal on the extraction stays the binding check.
+The read current row uses this arithmetic. The column was 40.7 fF at ss (``column``), the budget is 100 mV plus three sigmas of an 8 mV offset, and the window is 4 ns less the 1 ns that the word-line may take to settle (row wordline_read_settle). This needs 40.7 fF x 124 mV / 3 ns = 1.7 uA. With the stronger write pull-up the column is now about 42.9 fF, which would ask for 1.8 uA, and the row's 1.7 uA was kept, since ``cell`` gives 9.90 uA at mean minus three sigma over 50 samples at ss, and 7.85 uA at the high edge of VRD. That figure is taken with the bit-line held at VDD, so it overstates the current that flows while the bit-line falls, and the bit-line signal on the extraction stays the binding check.
 
 Word-line driver
 ----------------
 
 The first driver took 1.33 ns at tt and 2.51 ns at ss to bring the far end of a row within 10 mV of VRD, against a 0.5 ns target (``wordline``). Its interlock cost four gate stages before the transmission gate opened, the gate's NMOS had only 0.65 V of drive at the read level, and the 1.5 kOhm source of VRD returned the word-line's charge only over about 1 ns. RP is now driven one stage after PUG, the transmission gate's NMOS is 12 um wide, and the macro holds 7.8 pF of MIM (four 36 x 36 um capacitors, 5184 um2) on its VRD line. Settling is 0.53 ns at tt, 0.90 ns at ss and 0.39 to 0.64 ns at the other corners. The wide NMOS dropped an 81 mV undershoot onto the word-line at release, which flipped a zero being read at sf, 125 C (disturb margin -119 mV). A 9 um dummy NMOS gated by SELB returns that charge, and the undershoot is 21 mV. The costs are 1.23 uA more idle current at ff, 1.32 V, 125 C and about 0.33 pJ more per read at tt. The decoupling MIM is larger than the core, and a lower source impedance for VRD would shrink it. Since the sleep mode the drivers reach VRD through the cut devices of section Retention sleep, and their logic runs from VDDP; settling is 0.95 ns at ss (CI run of commit e2c7d7b).
+
+The driver's transient on a zero being read is printed at every corner by ``wordline``: the undershoot is how far the row falls under VRD over the read and its release, and the kick is how far a zero's ST rises after WLE falls, from its level during the read. Both are from CI run J (schematic, bit-lines held at VDD by an ideal source):
+
+======  ==============  ==========  ============  ============  ==============
+Corner  VRD             Settling    Undershoot    Kick on a     Disturb margin
+                        (ns)        (mV)          zero (mV)     (mV)
+======  ==============  ==========  ============  ============  ==============
+tt      law             0.52        23.1          10.5          532.5
+ss      law             0.82        31.8          17.1          507.5
+ss      law + 30 mV     0.91        26.2          11.3          527.0
+ff      law             0.41        11.4          6.2           527.3
+fs      law             0.61        33.3          13.6          470.5
+sf      law             0.63        18.3          27.7          302.9
+sf      law - 30 mV     0.63        19.6          38.6          183.8
+======  ==============  ==========  ============  ============  ==============
+
+
+
+The kick comes from the word-line's rise through MA's gate-drain overlap, and it lands on a zero already lifted by the read, so it is largest at sf and at the low edge of VRD. There it is part of the peak that row wordline_read_disturb holds 100 mV under V_M. The driver was left as it was, because the flip point that bounds the read level is static: a zero pushed past it flips during the read, before the release.
+
+Write driver
+------------
+
+Each write driver pulls its bit-line to VSS for a zero through a 1.0 um NMOS pair behind a thick cut on ISO_B, and holds it at VDD for a one through a single 6 um PMOS, whose gate is a NAND of DIN and WRE on VDDP. The pull-up's source and well sit on VDD, so a collapsing VDDP turns it on and it holds the bit-line at VDD in sleep beside the precharge.
+
+The pull-up decides whether a one can be written where MD is strongest against MA, at fs, 1.32 V, -40 C. While MA lifts ST, its current flows through the pull-up and pulls the bit-line down, and MA loses that much gate drive. ``write_one`` measures the room that the write has: a zero is written with a one through the driver on a column of the cell's neighbours, the precharge and the extracted wire (the sense amplifier's input left out, so the bit-line is lighter than in the macro), and a search finds the highest low level of the word-line at which the one is still written. The row write_one_mismatch holds its mean less three sigma over 50 samples at zero or more. Nominal figures at fs, 1.32 V, -40 C (``write_one``, schematic, on scratch copies):
+
+=================================================  ===========================  ===============
+Pull-up                                            Cell                         Room (mV)
+=================================================  ===========================  ===============
+pair of 2 um PMOS in series, on DIN_B and WRE_B    first sizes (MD 1.2 um)      1.6
+pair of 2 um PMOS in series                        MA 0.28 um, MD 1.3 um        -170.3
+pair of 6 um PMOS in series                        MA 0.28 um, MD 1.3 um        42.2
+pair of 20 and 8 um                                MA 0.28 um, MD 1.3 um        82.8
+single 6 um PMOS on a NAND of DIN and WRE          MA 0.28 um, MD 1.3 um        85.9
+=================================================  ===========================  ===============
+
+The first driver's pair of 2 um devices let the bit-line sag 130 mV at fs, 1.08 V, -40 C with the new cell, where ``write`` then wrote no one at all. It had almost none with the first sizes either. One device on a NAND gives the resistance of a pair of about twice its width, and two fingers share its drain, so the bit-line takes 2.1 fF more than with the first driver (``column``: 42.8 against 40.7 fF at tt) where a pair of 20 and 8 um took 3.4 fF. Over 50 samples the room is 47.1 mV at mean less three sigma in CI run J.
 
 Retention sleep
 ---------------
@@ -103,10 +165,10 @@ In sleep the cells, their bit-lines and word-lines stay on VDD as in standby, an
 Domain      Contents
 ==========  ==================================================================================================
 always on   sram_core; the word-line pull-up, which is also its park device, and the cuts of the word-line's
-            write pull-down and read gate; the write driver's pull-up pair and the cut of its pull-down; the sense
+            write pull-down and read gate; the write driver's pull-up and the cut of its pull-down; the sense
             amplifier's reference switch and dummies and its StrongARM latch with its reset and tail cut; the
             clamps; sram_sleep's buffers, the VRD cut and its dummy
-switched    decoder, control buffers, the logic of the word-line drivers, the write drivers' inverters, and the
+switched    decoder, control buffers, the logic of the word-line drivers, the write drivers' inverter and NAND, and the
             sense amplifiers' latch buffers, output latch and output stage
 ==========  ==================================================================================================
 
@@ -136,7 +198,7 @@ The thick PMOS has the best ratio of cold on-current to hot off-current of the P
 
 The wake sets the width from below and the periphery's share at ss, 1.08 V, 125 C from above. The switched logic takes a few pC as VDDP returns, much of it as the nodes of the decoder and drivers charge once VDDP passes their thresholds, and at ss, -40 C the thick PMOS gives only 5 uA/um. 560 um met the 4 ns with 0.54 ns to spare and left the periphery at 23.9 % at ss, 1.08 V, 125 C, where 600 um had left it just over 25 %. The header is drawn in two sections. The first, 240 um, opens as soon as SLP falls and alone charges VDDP from ground; at ff, 1.32 V, 125 C it passes about 5 mA, and the VDD pin dips 11.9 mV. The second, 320 um, is driven by a NAND of SLP_B and VDDP itself, so it opens only once VDDP has passed an NMOS threshold, from whatever level a sleep left it at. In sleep SLP_B holds the NAND's stack open, so a rail drifting through mid-rail draws no current through it. The mean drop over an access at ss, 1.08 V, -40 C is 3.3 mV, its peak 33.8 mV (``read``).
 
-The buffers on VDD have thick devices wherever a device is off in sleep, wide where the wake at ss, -40 C needs speed. Thick PMOS of 60 and 30 um pull up ISO_B and SLP_B: at 5 uA/um against 9 pA/um of leakage at ss, 1.08 V, 125 C they do better than the long thin PMOS, whose 1.0 um version gives 21 uA/um for 63 pA/um.
+The buffers on VDD have thick devices wherever a device is off in sleep, wide where the wake at ss, -40 C needs speed. ISO_B is pulled down by a 6 um thin NMOS, which must drop it and raise ISO_INT within the period before SLP at ss, -40 C (section Failures met). Thick PMOS of 60 and 30 um pull up ISO_B and SLP_B: at 5 uA/um against 9 pA/um of leakage at ss, 1.08 V, 125 C they do better than the long thin PMOS, whose 1.0 um version gives 21 uA/um for 63 pA/um.
 
 The header's area, from the kit's device cells (``make switch-area``), is 258 um2 for the first section and 341 um2 for the second, 599 um2 in all or 18.8 % of sram_core's 3188 um2. Its gate capacitance is about 0.8 pF (1.3 to 1.5 fF/um, ``switch_devices``). VDDP has no decoupling of its own beyond the periphery's capacitance.
 
@@ -152,52 +214,56 @@ Sleep current
 
 ``standby`` runs the macro on a zero and on a one background. Each run starts from an operating point of the idle macro with the cells held by ``.ic``, idles for 10 us and then sleeps to 400 us, ISO rising an edge before SLP. The idle current is the mean over 9 to 10 us and the sleep current the mean over 390 to 400 us; the windows 5 us and 100 us earlier show the drift. Hot, VDDP is down well inside the run. Cold, it would take far longer, so the cold sleep figures are those of a rail still near VDD, at picoamperes. The array's share comes from a lone core in the same state on its own supply. The shares of the periphery are device currents: the switch's drain current, the top drain current of every WL and BL pull-down stack, the PMOS source current of every stage of sram_sleep, and the current drawn from the VRD and VREF sources. A pin that returns current to its source passes on current drawn from VDD, so it counts as none there. The rest is what is left.
 
-The rows compare the periphery's current on the worse background with the array's mean over the two backgrounds, as the specification averages the standby leakage over stored zero and one. A one background draws about half the array current of a zero background (695 against 1831 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so against a one background alone the periphery is 25.3 % at ff and 32.0 % at ss, 1.08 V, 125 C (subsection Against a one background alone).
+The rows compare the periphery's current on the worse background with the array's mean over the two backgrounds, as the specification averages the standby leakage over stored zero and one. A one background draws about half the array current of a zero background (704 against 1371 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so against a one background alone the periphery is 19.1 % at ff and 30.1 % at ss, 1.08 V, 125 C (subsection Against a one background alone).
 
-Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run of commit e2c7d7b, extracted core). The periphery is the worse background's, and its share is against the array's mean:
+Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run J, extracted core). The periphery is the worse background's, and its share is against the array's mean:
 
 ==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
 Corner          Idle, zero  Sleep, zero  Sleep, one  Array, mean  Periphery    Share       VDDP asleep
                 (nA)        (nA)         (nA)        (nA)         (nA)         (%)         (mV)
 ==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
-tt, 27 C        45.9        15.4         8.5         6.19         5.92         95.7        43
-ss, -40 C       2.93        1.53         0.86        0.39         0.83         211         902
-ff, 125 C       7751        2009         870         1263         177.3        14.0        3.1
-fs, -40 C       11.5        3.69         2.49        0.75         2.38         317         694
-sf, 125 C       2270        694          391         488          54.8         11.2        6.0
-ss, 125 C       278         125.1        82.4        83.8         20.0         23.9        13.3
+tt, 27 C        43.8        14.3         9.15        5.45         6.43         118         65
+ss, -40 C       2.81        1.58         0.89        0.39         0.87         222         903
+ff, 125 C       7320        1507         838         1037         135.6        13.1        3.3
+fs, -40 C       11.0        4.01         2.81        0.75         2.71         362         696
+sf, 125 C       2081        494          389         390          52.2         13.4        6.2
+ss, 125 C       277         111.5        81.6        77.6         18.9         24.4        13.5
 ==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
 
-The shares against the plan's allocation, as a percentage of the array's mean, on a zero background:
+The cells of section Cell sizing leak less than the first ones when hot, so the array's mean at ff, 1.32 V, 125 C fell from 1263 to 1037 nA and at ss, 1.08 V, 125 C from 83.8 to 77.6 nA (CI run of commit e2c7d7b against CI run J). The periphery had to fall with it, which the thick tail cut of section Failures met did, and at ss, 1.08 V, 125 C it sits at 24.4 % against 25 %, where CI run of commit e2c7d7b gave 23.9 %.
+
+The shares against the plan's allocation, as a percentage of the array's mean, on a zero background (CI run J):
 
 ==============  =========  ==============  ===========  ==========  =========
 Corner          Switch     Pull-down       Buffers      VRD and     The rest
                 (5 %)      stacks (10 %)   (3 %)        VREF (5 %)  (2 %)
 ==============  =========  ==============  ===========  ==========  =========
-ff, 125 C       3.6        0.7             1.9          0           7.8
-ss, 125 C       7.9        0.6             1.6          0.1         13.5
+ff, 125 C       3.4        0.6             1.9          0           4.0
+ss, 125 C       7.2        0.6             1.6          0           11.1
 ==============  =========  ==============  ===========  ==========  =========
 
-The rest is over its allocation at both corners. A listing of every periphery device's current drawn from VDD at ss, 1.08 V, 125 C, on a copy of the deck, put most of it in the junctions of the reference nodes' dummy access devices, which stand in their wells on VDD as the column's access devices do and return about 7 nA through the VREF pin, then in the StrongARM's cut tail stack and in the word-line pull-ups, which feed their rows' leakage. The switch's share at ss, 1.08 V, 125 C is above its 5 %, and its row holds at ff only, as the plan sets it. Cold, the currents are picoamperes and the rail has not fallen within the run; there the periphery draws more than the array, whose cells leak almost nothing.
+The rest is over its allocation at both corners. A listing of every periphery device's current drawn from VDD at ss, 1.08 V, 125 C, on a copy of the deck, put most of it in the junctions of the reference nodes' dummy access devices, which stand in their wells on VDD as the column's access devices do and return about 7 nA through the VREF pin (7.5 nA in CI run J, with REF now 120 mV under VDD), then in the StrongARM's cut tail stack and in the word-line pull-ups, which feed their rows' leakage. The switch's share at ss, 1.08 V, 125 C is above its 5 %, and its row holds at ff only, as the plan sets it. Cold, the currents are picoamperes and the rail has not fallen within the run; there the periphery draws more than the array, whose cells leak almost nothing.
 
 Against a one background alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan states both budgets as shares of "the array's own current" and asks for the sleep current on a zero and on a one background without saying which array current a share is taken against. Taken background by background, the one background misses both. From the ``standby`` runs of the CI run of commit 43712c8 (extracted core), which gave the same figures as that of e2c7d7b:
+The plan states both budgets as shares of the array's own current on the same background, on a zero and on a one background each. Taken that way, the one background misses both (``standby``, CI run J, extracted core):
 
 ====================  ==========  ===========  ============  ===========
 Corner, background    Array (nA)  Periphery    Share (%)     Switch (%)
                                   (nA)
 ====================  ==========  ===========  ============  ===========
-ff, 125 C, zero       1831.3      177.3        9.7           2.5
-ff, 125 C, one        694.5       175.6        25.3          6.6
-ss, 125 C, zero       105.2       20.0         19.0          6.3
-ss, 125 C, one        62.5        20.0         32.0          10.6
+ff, 125 C, zero       1371        135.6        9.9           3.4
+ff, 125 C, one        703.7       134.4        19.1          6.5
+ss, 125 C, zero       92.6        18.9         20.4          7.2
+ss, 125 C, one        62.7        18.9         30.1          10.6
 ====================  ==========  ===========  ============  ===========
 
-The rows keep the array's mean, and signoff/pending lists this reading (``sleep-one-background``) until the plan's meaning is settled. Three levers were measured outside CI, on a scratch copy of the tree that was not committed, to size what the reading would cost:
+The thick tail cut took about 41 nA off the periphery at ff, and the one background there went from 25.3 % to 19.1 %, but the switch is still over its 5 % there, and ss, 1.08 V, 125 C stays near 30 % without a change of the reference path in sleep. CI run of commit 43712c8 had given 25.3, 32.0 and 6.6 % for the same three figures.
 
-- The StrongARM's tail stack. An operating point of one amplifier in sleep (schematic; BL at VDD, VREF at VDD - 0.1 V, PCH_B and SAE low, ISO high, VDDP at 3 mV) puts 3.12 nA through the lv cut of 2 um at ff, 1.32 V, 125 C, 50 nA over the 16 amplifiers, the largest part of the rest there. A thick NMOS cut of 6 um passes 0.22 nA, and the amplifier then draws 1.50 nA instead of 4.39 nA. At ss, 1.08 V, 125 C it saves 1.4 nA in all. It would add about 0.2 pF of gate to ISO_B, which must rise before the first access after a wake.
+The rows keep the array's mean, and signoff/pending lists the one background (``sleep-one-background``) until the reference path is rebuilt. Three levers were measured outside CI before this revision, on a scratch copy of the tree that was not committed, to size what the reading would cost:
+
+- The StrongARM's tail stack (now built, with a 4 um cut). An operating point of one amplifier in sleep (schematic; BL at VDD, VREF at VDD - 0.1 V, PCH_B and SAE low, ISO high, VDDP at 3 mV) puts 3.12 nA through the lv cut of 2 um at ff, 1.32 V, 125 C, 50 nA over the 16 amplifiers, the largest part of the rest there. A thick NMOS cut of 6 um passes 0.22 nA, and the amplifier then draws 1.50 nA instead of 4.39 nA. At ss, 1.08 V, 125 C it saves 1.4 nA in all. It would add about 0.2 pF of gate to ISO_B, which must rise before the first access after a wake.
 - The reference nodes. In sleep REF sits at VREF, 100 mV below the wells of its 16 dummy access devices, and their junctions return 0.46 nA per amplifier through the VREF pin at ss, 1.08 V, 125 C (7.3 nA in all, over a third of the periphery there; 8.1 nA at ff). A thick PMOS of 2 um between the reference switch and VREF, off on ISO, with REF parked at VDD by a 0.3 um PMOS on ISO_B, brings the amplifier to 0.08 nA at ss, 1.08 V, 125 C. It adds some 14 kOhm at ss, -40 C to the reference's sampling path, and it leaves the switch's far side a node of a few fF, so more of the switch's charge would land on REF when PCH_B rises. A single cut at the pin instead leaves the line near VDD at the wake, to settle through the pin's 2 kOhm before the first read samples it. Both change the sampling that the read margin of revision B is to rebuild, so neither was built here.
 - The switch. One section of 400 um opened at once (instead of 240 um and then 320 um) woke in 2.88 ns at ss, 1.08 V, -40 C from a rail at ground (3.46 ns now) with a 3.7 mV dip, and dipped the pin 13.7 mV at ff, 1.32 V, 125 C (``wake``, schematic periphery). At ff, though, VDDP fell more than 30 mV below VDD for about 1.1 ns when ISO released the clamps, so the wake measure read 5.13 ns there. Its off-state current would be about 32 nA at ff, 1.32 V, 125 C by scaling, 4.6 % of the one background's array.
 
@@ -206,7 +272,7 @@ The first and third together would bring the one background at ff, 1.32 V, 125 C
 Idle current
 ~~~~~~~~~~~~
 
-Before the sleep mode the idle macro drew 7159 nA at ff, 1.32 V, 125 C, of which the array was 1831 nA. A copy of the macro with one supply per block put 2913 nA of the periphery in the word-line drivers (182 nA a row), 1289 nA in the sense amplifiers, 713 nA in the five control buffers, whose 10 um output PMOS is off at full bias, 227 nA in the decoder and 74 nA in the write drivers. The sleep mode does not change the idle current much: the always-on cut devices, clamps and dummy add a little, and ``standby`` gives 7751 nA idle at ff on a zero background in the CI run of commit e2c7d7b.
+Before the sleep mode the idle macro drew 7159 nA at ff, 1.32 V, 125 C, of which the array was 1831 nA. A copy of the macro with one supply per block put 2913 nA of the periphery in the word-line drivers (182 nA a row), 1289 nA in the sense amplifiers, 713 nA in the five control buffers, whose 10 um output PMOS is off at full bias, 227 nA in the decoder and 74 nA in the write drivers. The sleep mode does not change the idle current much: the always-on cut devices, clamps and dummy add a little, and ``standby`` gives 7751 nA idle at ff on a zero background in the CI run of commit e2c7d7b, and 7320 nA in CI run J, whose cells leak less.
 
 Crossings of the ranges
 -----------------------
@@ -225,7 +291,7 @@ fs_high     ``func``: 0 wrong bits (607 s of one thread)
 
 The offsets are the nominal amplifier's systematic offset, since the crossings run without mismatch. The narrowest case is the word-line's settling at ss_cap_min, 0.906 ns against the project's 1.0 ns, and the column's 118.9 mV at ss, which the best-case passives barely move (118.90 against 118.94 mV): the extracted wire is plain capacitance, which the kit's passive corner does not scale, and the junctions follow the transistors' corner.
 
-The table above predates the retention sleep mode, whose cut devices sit in the word-line driver, the write driver and the sense amplifier; those crossings have not been run again on the present blocks. Only the wake bench (schematic of the whole macro, cosimulated sequencer) was run at the four corners on the tree of commit e2c7d7b with the sleep block as committed, 2026-12-25, with ``signoff sim sweeps/crossings.toml wake --corner C --samples 0``, one thread each. The bench then still started the drivers' side of the VRD cut at the read level (section Failures met). Every row was met; the worst of the three VDDP starts is given:
+Of these crossings only ``func`` at fs_high has been run on the cell, write driver and read level of section Read level and its window: 0 wrong bits (``signoff sim sweeps/crossings.toml func --corner fs_high --samples 0`` on the tree of commit c43ed0b, 2026-12-26), where the written one is hardest. The write of a one at fs, 1.32 V, -40 C is also a row of CI now (write_one_mismatch, and written_one_level in ``write`` at every corner and both supplies). The table above predates the retention sleep mode, whose cut devices sit in the word-line driver, the write driver and the sense amplifier; those crossings have not been run again on the present blocks. Only the wake bench (schematic of the whole macro, cosimulated sequencer) was run at the four corners on the tree of commit e2c7d7b with the sleep block as committed, 2026-12-25, with ``signoff sim sweeps/crossings.toml wake --corner C --samples 0``, one thread each. The bench then still started the drivers' side of the VRD cut at the read level (section Failures met). Every row was met; the worst of the three VDDP starts is given:
 
 ==========  ==========================================================================================
 Corner      Wake figures (worst of VDDP starting at 0, 0.35 and 0.7 V)
@@ -256,27 +322,27 @@ offset referrals, delays      ``model_sa``: bisection, one device moved by three
 hold balance                  ``model_hold``: forced-ST sweeps, each threshold +-1 sigma  schematic cell
 ============================  ==========================================================  =====================
 
-The transistor read and the model agree within 4.2 % (model against extracted transistors, from the CI run of commit e2c7d7b; the CI run of 0e9497d, before the sleep mode, gave at most 4.1 %):
+The transistor read and the model agree within 4.6 % (model against extracted transistors, CI run J; the CI run of commit e2c7d7b, with the first cell and VRD = VDD - 0.65 V, gave at most 4.2 %):
 
 ======  ============  =================  ======  ===========  ===========  ========
 Corner  Model (mV)    Extracted (mV)     Error   Margin (mV)  Access (ns)  CPU (s)
 ======  ============  =================  ======  ===========  ===========  ========
-tt      175.5         177.7              1.2 %   68.5         1.08         95
-ss      105.3         106.8              1.5 %   35.0         1.85         89
-ff      256.7         268.0              4.2 %   105.2        0.80         79
-fs      126.5         129.2              2.1 %   45.0         1.46         94
-sf      243.1         251.6              3.4 %   102.4        1.17         88
+tt      196.2         200.6              2.2 %   80.2         1.15         88.7
+ss      137.7         140.9              2.3 %   52.2         1.76         85.6
+ff      267.8         280.7              4.6 %   113.0        0.94         76.9
+fs      158.0         160.9              1.8 %   61.8         1.27         89.3
+sf      254.6         265.2              4.0 %   109.5        1.43         79.7
 ======  ============  =================  ======  ===========  ===========  ========
 
-The offset sigma from the model is 5.63, 5.01 and 7.00 mV at tt, ss and ff, against 5.72, 5.00 and 7.29 mV over 50 samples (row sense_offset), in the same run.
+The offset sigma from the model is 5.32, 4.88 and 6.37 mV at tt, ss and ff, against 5.43, 4.89 and 6.54 mV over 50 samples (row sense_offset), in the same run.
 
 The model's one falls 7 to 16 mV further than the extracted one and its zero 4 to 8 mV further, because the schematic cell draws about a quarter more charge when its word-line falls than the extracted cell does. Most of this cancels in the signal. The model's access time is the sense-limited time. The macro fires SAE at a fixed edge, so its access time is set by the sequencer (``read``, 4.12 to 4.22 ns).
 
-The hold margin's sigma from the equations is low against the 50-sample rows at fs (model against schematic samples, ``signoff sim signoff/sram.toml hold --corner fs --samples 50``): 12.3 against 16.4 mV at -40 C, 12.4 against 15.3 mV at 125 C, and 9.95 against 15.2 mV at -40 C and 1.32 V. Mean less three sigma is 156.5 against 145.8 mV, 481.3 against 471.5 mV and 171.5 against 156.9 mV. The model leaves out the mobility and W/L mismatch, which we expect to move MN's trip point most at its 0.15 x 0.13 um size, though that was not simulated apart.
+The hold margin's sigma from the equations is low against the 50-sample rows at fs (model against schematic samples, ``signoff sim signoff/sram.toml hold --corner fs --samples 50``): 12.3 against 16.4 mV at -40 C, 12.4 against 15.3 mV at 125 C, and 9.95 against 15.2 mV at -40 C and 1.32 V. Mean less three sigma is 156.5 against 145.8 mV, 481.3 against 471.5 mV and 171.5 against 156.9 mV. The model leaves out the mobility and W/L mismatch, which we expect to move MN's trip point most at its 0.15 x 0.13 um size, though that was not simulated apart. These figures are of the first cell and were not rerun on the present one.
 
 Retention yield is simulated at -40, -30, -20, -10, 0, 15, 27, 50, 85 and 125 C and interpolated (PCHIP) on a 5 C grid in between. The yield table is in the datasheet.
 
-The model counts no read current before the word-line settles, so it is pessimistic for a slow word-line. With the planted fault (``tests/faults/wordline_gate_narrow.patch``, at ss) it gives -42 mV against the transistors' 75 mV, and both model_agreement and model_margin fail.
+The model counts no read current before the word-line settles, so it is pessimistic for a slow word-line. With the planted fault (``tests/faults/wordline_gate_narrow.patch``, at ss) the model's margin is -1.7 mV in CI run J, and model_margin fails (it gave -42 mV against the transistors' 75 mV with VRD at VDD - 0.65 V).
 
 Sequencer bench
 ---------------
@@ -426,3 +492,21 @@ Wake bench's operating point failed cold
 
 Wake bench started the VRD line at the read level
     Cause: ``wake`` started the drivers' side of the VRD cut at the read level, where an awake macro holds it, but the cut devices' gate charge drops that line to about 80 mV as ISO rises, and a sleep leaves it between 75 and 400 mV (``sleep`` and ``standby`` in the CI run of commit 1ce88d4). The bench then showed VRD within 1.7 mV of its level at the first read's SAE, which no real wake gives. Fix: the bench starts that line at ground, the far end of where a sleep leaves it. VRD is then 8.2 to 13.0 mV low at the first read's SAE over the five corners, with 0 errors and no cell lost at any (CI run of commit 65eb752).
+
+Read disturb blamed on the word-line driver
+    Cause: with VRD 30 mV under VDD - 0.65 V, ``wordline`` flipped a zero being read at sf, 1.08 V, 125 C, while ``cell`` kept 238 mV of margin over 50 samples, and the difference was put down to the driver's undershoot and release. The two benches hold the bit-line differently: ``cell`` through 2 kOhm, which the read current pulls some 40 mV down, and ``wordline`` with an ideal source. A lone cell with an ideal bit-line flipped 20 mV under the law as well. Fix: the cell was resized against the harder bench, and VRD's window is run on both (section Read level and its window).
+
+A wider MD could not write a one
+    Cause: the notes had proposed MD at 1.6 um for the read disturb. A one written at fs, 1.32 V, -40 C failed in 15 of 50 samples with MA 1.2/0.25 um and MD 1.6 um, and with MD at 2.0 um it failed without mismatch, because the write and the read disturb are one contest of MA against MD. Fix: MA 0.28 um long with MD 1.3 um, and the write's room held by row write_one_mismatch.
+
+Written ones lost in the macro at fs and at ss, 1.32 V
+    Cause: with the new cell, ``write`` wrote no one at fs (both supplies) or at ss, 1.32 V, because the write driver's two 2 um pull-ups in series let the bit-line sag 130 mV, and the row written_one_peak passed it, since a one that was never written has a low peak. Fix: one 6 um pull-up on a NAND of DIN and WRE (section Write driver), and the row written_one_level, which holds the written level itself at every corner and both supplies.
+
+Periphery's sleep share over 25 % at ss, 125 C
+    Cause: the longer MA lowered the array's own current at ss, 1.08 V, 125 C (83.8 to 77.6 nA, the mean over both backgrounds), while a 6 um copy of the new pull-up on each reference node leaked into the VREF pin in sleep. The share read 27.6 %. Fix: a MIM of 3.15 x 3.15 um in place of that copy, and a thick 4 um cut in the StrongARM's tail in place of the thin 2 um one, which together took the periphery from 21.4 to 18.0 nA there (``standby`` on scratch copies). VREF at VDD - 0.12 V then put about 0.9 nA back through the reference nodes' junctions, and CI run J gives 18.9 nA, 24.4 %. The thick cut costs about 0.13 ns of SAE to DOUT at ss.
+
+DOUT still high one period after ISO rose at ss, -40 C
+    Cause: ISO_B is pulled down by a 2 um NMOS against some 0.6 pF, and the DOUT clamps follow ISO_B through ISO_INT, so DOUT fell through 300 mV just as SLP rose. The row sleep_output read 28.0 mV in CI run H, and 126.4 mV once the changes for the read level had moved the edges by some 10 ps. Fix: a 6 um NMOS on ISO_B, which gives 0.15 mV there (``sleep`` at ss on a scratch copy).
+
+First read after a wake at ff read six ones as zeros
+    Cause: with VRD at VDD - 0.70 V and VREF at VDD - 0.1 V, the one's margin at ff fell to 22.9 mV in ``read``, and after a wake, whose reference is sampled while the VREF line recovers, ``wake`` read six ones of word 14 as zeros at every start level. No row held that bench's errors. Fix: VREF at VDD - 0.12 V, midway between the levels again (section Read level and its window), and the row wake_errors at every corner and start level.

@@ -206,5 +206,5 @@ The landed sleep mode was read with its netlists, benches and notes, its sleep, 
    * - W5
      - high
      - At sf, 1.08 V, 125 C a zero being read flipped with VRD 30 mV under its law in the word-line bench, while the lone cell kept 238 mV of margin over 50 samples. The cell bench holds the bit-line at VDD through 2 kOhm and the word-line bench through an ideal source. With the same ideal source the lone cell flips 20 mV under the law, so the bit-line's source, not the driver's transient, made the difference. A wider MD moves the edge but costs the write of a one at fs, 1.32 V, -40 C, which is the same contest of MA against MD with the word-line at VSS.
-     - MA lengthened to 0.28 um and MD widened to 1.3 um, which keeps a zero being read with an ideal bit-line up to VRD = VDD - 0.735 V at sf, and the write driver's pull-up made strong enough to write a one at fs, 1.32 V, -40 C. VRD's law moved to VDD - 0.70 V, with a window of 30 mV each way (design notes, section Read level and its window).
+     - MA lengthened to 0.28 um and MD widened to 1.3 um, which keeps 184 mV of margin for a zero being read with an ideal bit-line at VRD = VDD - 0.73 V at sf, and the write driver's pull-up made strong enough to write a one at fs, 1.32 V, -40 C. VRD's law moved to VDD - 0.70 V, with a window of 30 mV each way (design notes, section Read level and its window).
      - Rows wordline_read_disturb and read_disturb_mismatch at the law and 30 mV under it (wordline_read_disturb_read_level_low, read_disturb_mismatch_read_level_low), write_one_mismatch and written_one_level; ``wordline`` prints the undershoot and the release's kick on the zero at every corner.
