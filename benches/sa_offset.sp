@@ -2,6 +2,7 @@ sram_sa offset: bisection over the input difference on a real column
 .include netlist/sram_sa.sp
 .include netlist/sram_precharge.sp
 .include netlist/sram_wdrv.sp
+.include benches/levels.sp
 .option method=gear reltol=1e-4
 
 .param difference=0
@@ -18,11 +19,11 @@ Xbuf_pch pch_b pch_src vdd 0 sg13g2_buf_2
 Xbuf_sae sae sae_src vdd 0 sg13g2_buf_2
 
 * inputs
-* Bit-line and reference sit either side of VDD - 0.12 V, the reference level of a read.
-Vref vref_src 0 'vdd - 0.12 - difference/2'
+* Bit-line and reference sit either side of VREF's law, the reference level of a read.
+Vref vref_src 0 'vref - difference/2'
 Rref vref_src vref 2k
 Xwire_ref vref 0 cparasitic c=5f
-Vlevel level_src 0 'vdd - 0.12 + difference/2'
+Vlevel level_src 0 'vref + difference/2'
 Rlevel level_src level 200
 Xwire_level level 0 cparasitic c=20f
 
