@@ -1,4 +1,4 @@
-* model_hold: standby balance of one cell over temperature, with each device's threshold moved
+* model_hold: standby balance of one cell over temperature, with each device's mismatch terms moved
 .include @header@
 .include @netlist@
 .include @root@/netlist/sram_cell4t.sp
@@ -15,56 +15,68 @@ VFORCE force 0 0
 RFORCE force xcell.st 1
 
 .csparam supply={vdd}
-.csparam shift_ma=@shift_ma@
-.csparam shift_md=@shift_md@
-.csparam shift_mp=@shift_mp@
-.csparam shift_mn=@shift_mn@
+* nominal and one-sigma move of each device's delvto, factuo, w and l, as DEVICE_TERM and DEVICE_TERM_sigma
+@mismatch@
 
 .control
 echo "supply = $&supply"
 
-* Each threshold is moved by plus and minus one sigma of its own mismatch, one device at a time.
+* Each term is moved by plus and minus one sigma, one at a time, and set back to its nominal value.
+* w and l are those of the PSP instance inside the kit's subcircuit, which is where the kit's mismatch
+* draws them, so the junction areas and perimeters keep their nominal values as in a mismatch sample.
 foreach temperature @temperatures@
   option temp=$temperature
   dc VFORCE 0 $&supply 1m
   wrdata hold_{$temperature}_nominal i(VFORCE) v(xcell.stb)
   destroy all
 
-  foreach sign 1 -1
-    let shift = $sign * const.shift_ma
-    alter @n.xcell.xma.nsg13_lv_pmos[delvto] = $&shift
-    dc VFORCE 0 $&supply 1m
-    wrdata hold_{$temperature}_ma_{$sign} i(VFORCE) v(xcell.stb)
-    destroy all
+  foreach term delvto factuo w l
+    foreach sign 1 -1
+      let moved = const.ma_{$term} + $sign * const.ma_{$term}_sigma
+      alter @n.xcell.xma.nsg13_lv_pmos[$term] = $&moved
+      dc VFORCE 0 $&supply 1m
+      wrdata hold_{$temperature}_ma_{$term}_{$sign} i(VFORCE) v(xcell.stb)
+      destroy all
+    end
+    let nominal = const.ma_{$term}
+    alter @n.xcell.xma.nsg13_lv_pmos[$term] = $&nominal
   end
-  alter @n.xcell.xma.nsg13_lv_pmos[delvto] = 0
 
-  foreach sign 1 -1
-    let shift = $sign * const.shift_md
-    alter @n.xcell.xmd.nsg13_hv_nmos[delvto] = $&shift
-    dc VFORCE 0 $&supply 1m
-    wrdata hold_{$temperature}_md_{$sign} i(VFORCE) v(xcell.stb)
-    destroy all
+  foreach term delvto factuo w l
+    foreach sign 1 -1
+      let moved = const.md_{$term} + $sign * const.md_{$term}_sigma
+      alter @n.xcell.xmd.nsg13_hv_nmos[$term] = $&moved
+      dc VFORCE 0 $&supply 1m
+      wrdata hold_{$temperature}_md_{$term}_{$sign} i(VFORCE) v(xcell.stb)
+      destroy all
+    end
+    let nominal = const.md_{$term}
+    alter @n.xcell.xmd.nsg13_hv_nmos[$term] = $&nominal
   end
-  alter @n.xcell.xmd.nsg13_hv_nmos[delvto] = 0
 
-  foreach sign 1 -1
-    let shift = $sign * const.shift_mp
-    alter @n.xcell.xmp.nsg13_lv_pmos[delvto] = $&shift
-    dc VFORCE 0 $&supply 1m
-    wrdata hold_{$temperature}_mp_{$sign} i(VFORCE) v(xcell.stb)
-    destroy all
+  foreach term delvto factuo w l
+    foreach sign 1 -1
+      let moved = const.mp_{$term} + $sign * const.mp_{$term}_sigma
+      alter @n.xcell.xmp.nsg13_lv_pmos[$term] = $&moved
+      dc VFORCE 0 $&supply 1m
+      wrdata hold_{$temperature}_mp_{$term}_{$sign} i(VFORCE) v(xcell.stb)
+      destroy all
+    end
+    let nominal = const.mp_{$term}
+    alter @n.xcell.xmp.nsg13_lv_pmos[$term] = $&nominal
   end
-  alter @n.xcell.xmp.nsg13_lv_pmos[delvto] = 0
 
-  foreach sign 1 -1
-    let shift = $sign * const.shift_mn
-    alter @n.xcell.xmn.nsg13_lv_nmos[delvto] = $&shift
-    dc VFORCE 0 $&supply 1m
-    wrdata hold_{$temperature}_mn_{$sign} i(VFORCE) v(xcell.stb)
-    destroy all
+  foreach term delvto factuo w l
+    foreach sign 1 -1
+      let moved = const.mn_{$term} + $sign * const.mn_{$term}_sigma
+      alter @n.xcell.xmn.nsg13_lv_nmos[$term] = $&moved
+      dc VFORCE 0 $&supply 1m
+      wrdata hold_{$temperature}_mn_{$term}_{$sign} i(VFORCE) v(xcell.stb)
+      destroy all
+    end
+    let nominal = const.mn_{$term}
+    alter @n.xcell.xmn.nsg13_lv_nmos[$term] = $&nominal
   end
-  alter @n.xcell.xmn.nsg13_lv_nmos[delvto] = 0
 end
 .endc
 .end

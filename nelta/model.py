@@ -6,14 +6,16 @@ from scipy import interpolate, optimize, stats
 
 BITS = 256
 
-# Threshold mismatch coefficients, in V um, from the kit's SG13G2 MOS models
-# ("ngspice mismatch parameters", lv and hv files): sigma(delvto) = A / sqrt(W L).
+# Mismatch coefficients of the kit's SG13G2 MOS models ("ngspice mismatch parameters", lv and hv files).
+# The threshold (delvto, V um) and the mobility factor (factuo, um) scale as A / sqrt(W L); the width and
+# length (dw and dl, um) move by the same amount at every size.
 MISMATCH = {
-    "sg13_lv_nmos": 3.9e-3,
-    "sg13_lv_pmos": 2.2e-3,
-    "sg13_hv_nmos": 7.0e-3,
-    "sg13_hv_pmos": 4.5e-3,
+    "sg13_lv_nmos": {"delvto": 3.9e-3, "factuo": 5.0e-3, "w": 4e-3, "l": 2e-3},
+    "sg13_lv_pmos": {"delvto": 2.2e-3, "factuo": 3.3e-3, "w": 4e-3, "l": 2e-3},
+    "sg13_hv_nmos": {"delvto": 7.0e-3, "factuo": 5.0e-3, "w": 3e-3, "l": 3e-3},
+    "sg13_hv_pmos": {"delvto": 4.5e-3, "factuo": 4.0e-3, "w": 3e-3, "l": 3e-3},
 }
+MISMATCH_TERMS = ("delvto", "factuo", "w", "l")
 
 
 def _finite(*values):
@@ -35,19 +37,39 @@ def _correlation(value):
         raise ValueError("a correlation lies between -1 and 1")
 
 
-def threshold_sigma(device, width, length):
-    """Threshold sigma of one device: sigma = A / sqrt(W L), W and L in um."""
+def _coefficients(device, width, length):
     if device not in MISMATCH:
         raise ValueError(f"no mismatch coefficient for {device!r}")
     _positive(width=width, length=length)
-    return MISMATCH[device] / math.sqrt(width * length)
+    return MISMATCH[device]
+
+
+def threshold_sigma(device, width, length):
+    """Threshold sigma of one device: sigma = A / sqrt(W L), W and L in um."""
+    return _coefficients(device, width, length)["delvto"] / math.sqrt(width * length)
+
+
+def mismatch_sigmas(device, width, length):
+    """One sigma of each mismatch term of a device, W and L in um.
+
+    delvto: A_vt / sqrt(W L) in V, factuo: A_u / sqrt(W L) as a fraction of the mobility,
+    w and l: dw and dl in um.
+    """
+    coefficients = _coefficients(device, width, length)
+    root_area = math.sqrt(width * length)
+    return {
+        "delvto": coefficients["delvto"] / root_area,
+        "factuo": coefficients["factuo"] / root_area,
+        "w": coefficients["w"],
+        "l": coefficients["l"],
+    }
 
 
 def linear_sigma(changes):
-    """Sigma of a figure from its change under a one-sigma move of each device: sqrt(sum of dX_i^2)."""
+    """Sigma of a figure from its change under a one-sigma move of each independent term: sqrt(sum of dX_i^2)."""
     changes = np.asarray(changes, float)
     if changes.ndim != 1 or len(changes) == 0:
-        raise ValueError("the sigma needs one change per device")
+        raise ValueError("the sigma needs one change per term")
     _finite(changes)
     return float(np.sqrt(np.sum(changes ** 2)))
 

@@ -75,6 +75,22 @@ def sigmas(path, names):
     return {name: model.threshold_sigma(*size) for name, size in device_sizes(path, names).items()}
 
 
+def mismatch_params(sizes):
+    """.csparam lines with each device's nominal and one sigma of every mismatch term, W and L in m.
+
+    `sizes` is {device: (kit device, W um, L um)}.
+    """
+    lines = []
+    for device, (kind, width, length) in sizes.items():
+        sigma = model.mismatch_sigmas(kind, width, length)
+        nominal = {"delvto": 0.0, "factuo": 1.0, "w": 1e-6 * width, "l": 1e-6 * length}
+        sigma["w"] *= 1e-6
+        sigma["l"] *= 1e-6
+        for term in model.MISMATCH_TERMS:
+            lines.append(f".csparam {device}_{term}={nominal[term]:.10g} {device}_{term}_sigma={sigma[term]:.10g}")
+    return "\n".join(lines)
+
+
 def cell_states():
     """.ic lines of the core: word 15 of column 15 holds `state`, the rest of column 15 the other value, all else zero."""
     lines = []
@@ -137,7 +153,7 @@ def nearest(points, level):
 
 
 def hold_at(folder, temperature, supply):
-    """Margins of both states at one temperature, with their changes per one-sigma move of each device.
+    """Margins of both states at one temperature, with their changes per one-sigma move of each mismatch term.
 
     Each change is the move of the balance point or trip point between the sweeps at plus and minus
     one sigma, which keeps the strongly nonlinear trip point of MN's 28 mV sigma in hand.
@@ -151,19 +167,20 @@ def hold_at(folder, temperature, supply):
 
     changes_one, changes_zero = [], []
     for device in CELL_DEVICES:
-        moved = {}
-        for sign in (1, -1):
-            shifted = folder / f"hold_{temperature}_{device}_{sign}"
-            shifted_voltage, shifted_current, shifted_stb = hold.read_sweep(shifted)
-            if not np.allclose(shifted_voltage, voltage):
-                raise BenchError(f"the sweeps of {device} at {temperature} C do not share their voltages")
-            shifted_points = hold.stable_points(voltage, shifted_current)
-            moved[sign] = (nearest(shifted_points, high), nearest(shifted_points, low),
-                           model.crossing(voltage, shifted_stb - voltage))
-        high_move, low_move, trip_move = (model.central_change(plus, minus)
-                                          for plus, minus in zip(moved[1], moved[-1]))
-        changes_one.append(high_move - trip_move)
-        changes_zero.append(trip_move - low_move)
+        for term in model.MISMATCH_TERMS:
+            moved = {}
+            for sign in (1, -1):
+                shifted = folder / f"hold_{temperature}_{device}_{term}_{sign}"
+                shifted_voltage, shifted_current, shifted_stb = hold.read_sweep(shifted)
+                if not np.allclose(shifted_voltage, voltage):
+                    raise BenchError(f"the sweeps of {device} {term} at {temperature} C do not share their voltages")
+                shifted_points = hold.stable_points(voltage, shifted_current)
+                moved[sign] = (nearest(shifted_points, high), nearest(shifted_points, low),
+                               model.crossing(voltage, shifted_stb - voltage))
+            high_move, low_move, trip_move = (model.central_change(plus, minus)
+                                              for plus, minus in zip(moved[1], moved[-1]))
+            changes_one.append(high_move - trip_move)
+            changes_zero.append(trip_move - low_move)
 
     sigma_one = model.linear_sigma(changes_one)
     sigma_zero = model.linear_sigma(changes_zero)
@@ -217,8 +234,9 @@ def main():
 
 def run(folder, header, netlist, supply, temperature):
     """Simulate every block and the transistor read in `folder`; the printed figures and the yield table."""
-    cell_sigma = sigmas(ROOT / "netlist" / "sram_cell4t.sp", [f"x{device}" for device in CELL_DEVICES])
-    cell_sigma = {device: cell_sigma[f"x{device}"] for device in CELL_DEVICES}
+    cell_sizes = device_sizes(ROOT / "netlist" / "sram_cell4t.sp", [f"x{device}" for device in CELL_DEVICES])
+    cell_sizes = {device: cell_sizes[f"x{device}"] for device in CELL_DEVICES}
+    cell_sigma = {device: model.threshold_sigma(*cell_sizes[device]) for device in CELL_DEVICES}
     sense_sigma = sigmas(ROOT / "netlist" / "sram_sa.sp", list(SENSE_INSTANCES.values()))
     sense_sigma = {device: sense_sigma[SENSE_INSTANCES[device]] for device in SENSE_DEVICES}
     temperatures = sorted(set(HOLD_TEMPERATURES) | {temperature})
@@ -230,7 +248,8 @@ def run(folder, header, netlist, supply, temperature):
     # The amplifier's thresholds move by three sigma, which its 0.04 mV search resolves.
     sense_shifts = {f"shift_{device}": 3 * sense_sigma[device] for device in SENSE_DEVICES}
     decks = {
-        "model_hold": {**common, **cell_shifts, "temperatures": " ".join(map(str, temperatures))},
+        "model_hold": {**common, "mismatch": mismatch_params(cell_sizes),
+                       "temperatures": " ".join(map(str, temperatures))},
         "model_cell": {**common, **cell_shifts, "one_start": start},
         "model_wordline": common,
         "model_sa": {**common, **sense_shifts,
@@ -314,6 +333,10 @@ def run(folder, header, netlist, supply, temperature):
     hold_mean = min(here["mean_one"], here["mean_zero"])
     minimum_mean, minimum_sigma = model.min_moments(here["mean_one"], here["sigma_one"],
                                                     here["mean_zero"], here["sigma_zero"], here["correlation"])
+    # The hold bench takes its one and its zero from two cells, so its margin is the lower of two
+    # independent margins. These are the figures to hold against its mismatch samples.
+    bench_mean, bench_sigma = model.min_moments(here["mean_one"], here["sigma_one"],
+                                                here["mean_zero"], here["sigma_zero"], 0.0)
     table = yield_table(balance, temperatures)
 
     figures = {
@@ -358,6 +381,9 @@ def run(folder, header, netlist, supply, temperature):
         "hold_margin_zero_mv": 1e3 * here["mean_zero"],
         "hold_sigma_zero_mv": 1e3 * here["sigma_zero"],
         "hold_trip_mv": 1e3 * here["trip"],
+        "hold_mean_mv": 1e3 * bench_mean,
+        "hold_sigma_mv": 1e3 * bench_sigma,
+        "hold_3sigma_mv": 1e3 * (bench_mean - 3 * bench_sigma),
     }
     for row in table:
         if row["source"] != "simulated":

@@ -1,4 +1,7 @@
 import math
+import os
+import re
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +27,38 @@ def test_threshold_sigma_refuses_unknown_devices_and_sizes():
         model.threshold_sigma("sg13_lv_pmos", -1.0, 1.0)
     with pytest.raises(ValueError):
         model.threshold_sigma("sg13_lv_pmos", float("nan"), 1.0)
+
+
+def test_mismatch_sigmas_scale_only_threshold_and_mobility_with_the_area():
+    small = model.mismatch_sigmas("sg13_lv_nmos", 0.15, 0.13)
+    area = math.sqrt(0.15 * 0.13)
+    assert small["delvto"] == pytest.approx(3.9e-3 / area)
+    assert small["factuo"] == pytest.approx(5.0e-3 / area)
+    assert small["w"] == pytest.approx(4e-3)
+    assert small["l"] == pytest.approx(2e-3)
+    large = model.mismatch_sigmas("sg13_hv_nmos", 1.3, 0.45)
+    assert large["delvto"] == pytest.approx(7.0e-3 / math.sqrt(1.3 * 0.45))
+    assert (large["w"], large["l"]) == pytest.approx((3e-3, 3e-3))
+    assert set(small) == set(model.MISMATCH_TERMS)
+    with pytest.raises(ValueError):
+        model.mismatch_sigmas("nokit_nmos", 1.0, 1.0)
+    with pytest.raises(ValueError):
+        model.mismatch_sigmas("sg13_lv_pmos", 0.0, 1.0)
+
+
+def test_mismatch_coefficients_are_the_kits():
+    # The kit's files give delvto and factuo in V um and um, dw and dl in m.
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    kit = {}
+    for name in ("sg13g2_moslv_mismatch.lib", "sg13g2_moshv_mismatch.lib"):
+        for device, term, value in re.findall(r"^\.param\s+sg13g2_(\w+?)_(delvto|factuo|dw|dl)_mm\s*=\s*(\S+)",
+                                              (models / name).read_text(), re.MULTILINE):
+            kit.setdefault(f"sg13_{device}", {})[term] = float(value)
+    for device, coefficients in model.MISMATCH.items():
+        assert coefficients["delvto"] == pytest.approx(kit[device]["delvto"])
+        assert coefficients["factuo"] == pytest.approx(kit[device]["factuo"])
+        assert coefficients["w"] == pytest.approx(1e6 * kit[device]["dw"])
+        assert coefficients["l"] == pytest.approx(1e6 * kit[device]["dl"])
 
 
 def test_linear_sigma_adds_in_quadrature():
@@ -276,11 +311,25 @@ def test_check_log_fails_a_failed_measure():
         model_bench.check_log(CASES / "model_failed.log")
 
 
-def test_hold_at_on_a_hand_made_balance():
-    # Stable one at 0.85 V, zero at 0 V, trip point at 0.4625 V. MA's sigma moves the net current by
-    # 0.1 pA, which moves the one to 0.86 and 0.84 V; MP's moves STB by 50 mV, which moves the trip
+def with_unmoved_terms(folder, *cases):
+    """The sweeps of `cases` in `folder`, with every term that has no sweep of its own leaving the balance as it is."""
+    for case in cases:
+        for sweep in (CASES / case).iterdir():
+            shutil.copy(sweep, folder)
+    for device in model_bench.CELL_DEVICES:
+        for term in model.MISMATCH_TERMS:
+            for sign in (1, -1):
+                moved = folder / f"hold_27_{device}_{term}_{sign}"
+                if not moved.exists():
+                    shutil.copy(folder / "hold_27_nominal", moved)
+    return folder
+
+
+def test_hold_at_on_a_hand_made_balance(tmp_path):
+    # Stable one at 0.85 V, zero at 0 V, trip point at 0.4625 V. MA's threshold sigma moves the net current
+    # by 0.1 pA, which moves the one to 0.86 and 0.84 V; MP's moves STB by 50 mV, which moves the trip
     # point to 0.46875 and 0.45625 V.
-    hold = model_bench.hold_at(CASES / "model_hold", 27, 1.0)
+    hold = model_bench.hold_at(with_unmoved_terms(tmp_path, "model_hold"), 27, 1.0)
     assert hold["trip"] == pytest.approx(0.4625)
     assert hold["mean_one"] == pytest.approx(0.3875)
     assert hold["mean_zero"] == pytest.approx(0.4625)
@@ -290,8 +339,42 @@ def test_hold_at_on_a_hand_made_balance():
     assert hold["correlation"] == pytest.approx(-0.00625 / one)
 
 
-def test_hold_at_refuses_a_garbled_or_missing_sweep():
+def test_hold_at_adds_the_mobility_and_width_terms(tmp_path):
+    # On top of the thresholds, MA's mobility moves the one as its threshold does, and MN's width moves
+    # the trip point as MP's threshold does.
+    hold = model_bench.hold_at(with_unmoved_terms(tmp_path, "model_hold", "model_hold_terms"), 27, 1.0)
+    one = math.sqrt(2 * 0.01 ** 2 + 2 * 0.00625 ** 2)
+    zero = math.sqrt(2) * 0.00625
+    assert hold["mean_one"] == pytest.approx(0.3875)
+    assert hold["sigma_one"] == pytest.approx(one)
+    assert hold["sigma_zero"] == pytest.approx(zero)
+    assert hold["correlation"] == pytest.approx(-2 * 0.00625 ** 2 / (one * zero))
+
+
+def test_hold_at_refuses_a_missing_term(tmp_path):
+    with_unmoved_terms(tmp_path, "model_hold")
+    (tmp_path / "hold_27_mn_l_-1").unlink()
+    with pytest.raises(OSError):
+        model_bench.hold_at(tmp_path, 27, 1.0)
+
+
+def test_hold_at_refuses_a_garbled_or_missing_sweep(tmp_path):
     with pytest.raises((model_bench.BenchError, ValueError)):
         model_bench.hold_at(CASES / "model_hold_garbled", 27, 1.0)
     with pytest.raises(OSError):
-        model_bench.hold_at(CASES / "model_hold", 85, 1.0)
+        model_bench.hold_at(with_unmoved_terms(tmp_path, "model_hold"), 85, 1.0)
+
+
+def test_mismatch_params_give_every_term_of_every_device():
+    sizes = model_bench.device_sizes(CASES / "model_devices.sp", ["xma", "xmd", "xmp", "xmn"])
+    lines = model_bench.mismatch_params({name[1:]: size for name, size in sizes.items()}).splitlines()
+    assert len(lines) == 16
+    values = dict(re.findall(r"(\w+)=(\S+)", " ".join(lines)))
+    assert float(values["mn_w"]) == pytest.approx(0.15e-6)
+    assert float(values["mn_w_sigma"]) == pytest.approx(4e-9)
+    assert float(values["md_l_sigma"]) == pytest.approx(3e-9)
+    assert float(values["ma_delvto"]) == 0.0
+    assert float(values["ma_delvto_sigma"]) == pytest.approx(2.2e-3 / math.sqrt(1.2 * 0.2))
+    assert float(values["mp_factuo"]) == 1.0
+    assert float(values["mp_factuo_sigma"]) == pytest.approx(3.3e-3 / math.sqrt(0.8 * 0.25))
+    assert all(line.startswith(".csparam ") for line in lines)
