@@ -97,13 +97,14 @@ set figures_missing = 0
 set alone_wrong = 0
 set drift_worst = 0
 set array_sum = 0
-set periphery_worst = 0
-set switch_worst = 0
+set periphery_share_worst = 0
+set switch_share_worst = 0
 
 * the devices whose currents are the shares, named once for the saves and the measures
 set indices = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 )
+set switch_sections = ( switch )
 set lv_stages = ( iso_int_p dummy_gate_p )
-set hv_stages = ( iso_b_p slp_b_p gate_a_p gate_b_p1 gate_b_p2 )
+set hv_stages = ( iso_b_p slp_b_p gate_p )
 
 * One run for each background. Each starts from an operating point of the idle macro, with the cells
 * held by .ic, idles for 10 us and then sleeps to 400 us. An operating point of the sleeping macro
@@ -119,7 +120,9 @@ foreach background 0 1
 * drain current is what leaves WL or BL, and each buffer's PMOS source current is what its stage
 * draws from VDD.
   save i(vddm) i(vddc) i(vvrd) i(vvref) v(xmacro.vddp) v(xmacro.vrd_int)
-  save @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide]
+  foreach section $switch_sections
+    save @n.xmacro.xsleep.x{$section}.nsg13_hv_pmos[ide]
+  end
   foreach stage $lv_stages
     save @n.xmacro.xsleep.x{$stage}.nsg13_lv_pmos[ise]
   end
@@ -215,9 +218,11 @@ foreach background 0 1
   echo "vrd_internal_sleep_{$state}_mv = $&vrd_internal_mv"
 
 * shares of the periphery in sleep, each against the array
-  meas tran switch_a avg @n.xmacro.xsleep.xswitch_a.nsg13_hv_pmos[ide] from=$late_from to=$late_to
-  meas tran switch_b avg @n.xmacro.xsleep.xswitch_b.nsg13_hv_pmos[ide] from=$late_from to=$late_to
-  let i_switch_na = 1e9 * (abs(switch_a) + abs(switch_b))
+  let i_switch_na = 0
+  foreach section $switch_sections
+    meas tran section_current avg @n.xmacro.xsleep.x{$section}.nsg13_hv_pmos[ide] from=$late_from to=$late_to
+    let i_switch_na = i_switch_na + 1e9 * abs(section_current)
+  end
   let i_stacks_na = 0
   foreach index $indices
     meas tran wl_stack avg @n.xmacro.xwldrv{$index}.xndn.nsg13_lv_nmos[ide] from=$late_from to=$late_to
@@ -251,27 +256,25 @@ foreach background 0 1
   echo "i_rest_sleep_{$state}_na = $&i_rest_na"
   let array_sum = $array_sum + i_array_na
   set array_sum = "$&array_sum"
-  if i_periphery_na gt $periphery_worst
-    set periphery_worst = "$&i_periphery_na"
+  if $background = 0 or periphery_pct gt $periphery_share_worst
+    set periphery_share_worst = "$&periphery_pct"
   end
-  if i_switch_na gt $switch_worst
-    set switch_worst = "$&i_switch_na"
+  if $background = 0 or switch_pct gt $switch_share_worst
+    set switch_share_worst = "$&switch_pct"
   end
 end
 
 echo "alone_wrong_cells = $alone_wrong"
 
-* The periphery's and the switch's sleep current on the worse background, each against the array's
-* own averaged over the two backgrounds, as the standby leakage of the specification is averaged over
-* stored zero and one. Left unprinted when a lone core was off the macro's background.
+* The periphery's and the switch's sleep shares, each against the array's own current on the same
+* background, from the worse background. A one background draws about half a zero background's array
+* current while the periphery draws the same on both, so a mean of the two would understate it. Left
+* unprinted when a lone core was off the macro's background.
 if $figures_missing = 0
-  let array_mean = $array_sum / 2
-  let sleep_periphery_pct = 100 * $periphery_worst / array_mean
-  let sleep_switch_pct = 100 * $switch_worst / array_mean
-  let i_array_sleep_mean_na = array_mean
+  let i_array_sleep_mean_na = $array_sum / 2
   echo "i_array_sleep_mean_na = $&i_array_sleep_mean_na"
-  echo "sleep_periphery_pct = $&sleep_periphery_pct"
-  echo "sleep_switch_pct = $&sleep_switch_pct"
+  echo "sleep_periphery_pct = $periphery_share_worst"
+  echo "sleep_switch_pct = $switch_share_worst"
   echo "drift_worst_pct = $drift_worst"
 end
 .endc

@@ -192,15 +192,34 @@ lv PMOS, L 1.0 um      21                  14.5               610
 hv NMOS, L 0.45 um     22                  7.2                54
 =====================  ==================  =================  ==================
 
-Three budgets bound the header. Its off-state current must stay under 5 % of the array's current at ff, 1.32 V, 125 C, about 63 nA against the array's mean over a zero and a one background. The whole periphery may draw 25 % of the array at ss, 1.08 V, 125 C as well, where that is only 21 nA and the thick PMOS leaks 9 pA/um. The wake from a rail at ground must finish within 4 ns at ss, 1.08 V, -40 C, and the mean drop across the switch over an access must stay under 30 mV.
+Three budgets bound the header. Its off-state current must stay under 5 % of the array's current on the same background at ff, 1.32 V, 125 C, and the one background sets it: about 35 nA against that background's 704 nA. The whole periphery may draw 25 % of the array at ss, 1.08 V, 125 C as well, where that is only 16 nA on a one background and the thick PMOS leaks 9 pA/um. The wake from a rail at ground must finish within 4 ns at ss, 1.08 V, -40 C, and the mean drop across the switch over an access must stay under 30 mV.
 
-The thick PMOS has the best ratio of cold on-current to hot off-current of the PMOS candidates. At the off-state budget at ff it may be up to about 800 um wide, which gives 36 Ohm at ss, -40 C; the thin PMOS at 0.5 um would be 59 um wide, 2.2 mA and 132 Ohm. The thick NMOS footer is better again, but a footer turns every rule round: the switched nodes float up in sleep, so each pull-up of WL and BL would need a gate from the always-on domain, and the precharge gate's low clamp would pull the footer's rail down through the buffer that drives it.
+The thick PMOS has the best ratio of cold on-current to hot off-current of the PMOS candidates. At the off-state budget at ff it may be up to about 470 um wide, which gives 61 Ohm at ss, -40 C; the thin PMOS at 0.5 um would be 33 um wide, 1.3 mA and 240 Ohm. The thick NMOS footer is better again, but a footer turns every rule round: the switched nodes float up in sleep, so each pull-up of WL and BL would need a gate from the always-on domain, and the precharge gate's low clamp would pull the footer's rail down through the buffer that drives it.
 
-The wake sets the width from below and the periphery's share at ss, 1.08 V, 125 C from above. The switched logic takes a few pC as VDDP returns, much of it as the nodes of the decoder and drivers charge once VDDP passes their thresholds, and at ss, -40 C the thick PMOS gives only 5 uA/um. 560 um met the 4 ns with 0.54 ns to spare and left the periphery at 23.9 % at ss, 1.08 V, 125 C, where 600 um had left it just over 25 %. The header is drawn in two sections. The first, 240 um, opens as soon as SLP falls and alone charges VDDP from ground; at ff, 1.32 V, 125 C it passes about 5 mA, and the VDD pin dips 11.9 mV. The second, 320 um, is driven by a NAND of SLP_B and VDDP itself, so it opens only once VDDP has passed an NMOS threshold, from whatever level a sleep left it at. In sleep SLP_B holds the NAND's stack open, so a rail drifting through mid-rail draws no current through it. The mean drop over an access at ss, 1.08 V, -40 C is 3.3 mV, its peak 33.8 mV (``read``).
+The wake sets the width from below and the off-state share on a one background from above. The switched logic takes a few pC as VDDP returns, much of it as the nodes of the decoder and drivers charge once VDDP passes their thresholds, and at ss, -40 C the thick PMOS gives only 5 uA/um. The header was first drawn as 560 um in two sections: 240 um that opened as soon as SLP fell and alone charged VDDP from ground, and 320 um behind a NAND of SLP_B and VDDP, which opened only once VDDP had passed an NMOS threshold. That left the off-state current at 6.5 % of a one background's array at ff, 1.32 V, 125 C.
+
+The header is now one section of 360 um, opened at once by a 36 um thick NMOS on its gate (1 um for every 10 um of switch, as the first section had). Two staged sections narrow enough for the budget wake slowly, because the first section alone has to lift VDDP past the NAND's threshold: at 160 and 240 um the wake from ground took 3.76 ns at ss, -40 C, and their 400 um still leak 4.7 %, above the 4.5 % we aim at to keep some room under the 5 %. One section of 360 um wakes in 2.83 ns and leaks 29.6 nA at ff, 1.32 V, 125 C, 4.2 % of the one background's 704 nA. Staging bought nothing that a row needs, since the whole width at once dips the VDD pin 13.5 mV at ff, against 50 mV. The options, each with the same wake and standby benches:
+
+================  ============  ============  ===================  ===========  ===========
+Header            Off, ff,      Off, ss,      Wake at ss from      VDD dip,     VDD dip,
+                  125 C         125 C         0 / 0.35 / 0.7 V     ss (mV)      ff, from 0
+                  (nA, % one)   (nA, % one)   (ns)                              (mV)
+================  ============  ============  ===================  ===========  ===========
+240 + 320 um      46.0, 6.5     6.65, 10.6    3.50 from 0          2.9 from 0   11.8
+160 + 240 um      32.8, 4.7     4.76, 7.6     3.76 / 3.12 / 2.21   2.2          9.7
+360 um at once    29.6, 4.2     4.28, 6.8     2.83 / 2.38 / 1.91   3.4          13.5
+400 um at once    32.8, 4.7     4.76, 7.6     2.77 / 2.35 / 1.92   3.7          14.3
+================  ============  ============  ===================  ===========  ===========
+
+The figures come from ``signoff sim signoff/sram.toml wake --corner ss --at vddp_start=V`` and ``--corner ff --at vddp_start=0``, and from ``standby --corner ff --at temp=125`` and ``--corner ss --at temp=125``, on the tree of commit dd1db76 with only the header changed, 2026-12-26, with the extracted core and the periphery from its schematics. The share is against the array on a one background (703.7 nA at ff and 62.7 nA at ss). The dip at ss is the worst of the three starts. At ff the 360 um header was also woken from 0.35 and 0.7 V, which dipped the pin 12.0 and 9.8 mV. Every wake read its first word with 0 errors and lost no cell.
+
+With a single section of 360 um, VDDP falls more than 30 mV under VDD at ff, 1.32 V, 125 C when ISO releases the clamps and the switched logic charges its nodes, and comes back within 1.2 ns of ISO's fall, so the wake measure reads 5.20 ns there from 0 and 0.35 V. VDDP is back in the band 2.8 ns before the first access releases the precharge, and the first read develops 288 mV of signal with 0 errors. The staged 160 and 240 um showed the same step at ff (5.19 ns). The 560 um header does not show it at ff (1.40 ns from ground), but does at sf (datasheet). The row holds the wake at ss, where the switch is weakest in its rise from ground.
+
+The mean drop over an access at ss, 1.08 V, -40 C is 5.2 mV, its peak 43.9 mV, against 3.3 and 33.2 mV with 560 um in CI run J. The read at ss keeps 135.6 mV of signal, margins of 53.1 and 59.7 mV and an access time of 4.52 ns, against 135.6 mV, 53.4 and 59.6 mV and 4.50 ns there (``signoff sim signoff/sram.toml read --corner ss``, same tree). At the high edge of the read level the signal at ss is 112.9 mV with 0 errors, as in CI run J (``--at vrd_shift=0.03``). ``sleep`` at ff meets every row with the 360 um header, VDDP falling to 1.4 mV asleep.
 
 The buffers on VDD have thick devices wherever a device is off in sleep, wide where the wake at ss, -40 C needs speed. ISO_B is pulled down by a 6 um thin NMOS, which must drop it and raise ISO_INT within the period before SLP at ss, -40 C (section Failures met). Thick PMOS of 60 and 30 um pull up ISO_B and SLP_B: at 5 uA/um against 9 pA/um of leakage at ss, 1.08 V, 125 C they do better than the long thin PMOS, whose 1.0 um version gives 21 uA/um for 63 pA/um.
 
-The header's area, from the kit's device cells (``make switch-area``), is 258 um2 for the first section and 341 um2 for the second, 599 um2 in all or 18.8 % of sram_core's 3188 um2. Its gate capacitance is about 0.8 pF (1.3 to 1.5 fF/um, ``switch_devices``). VDDP has no decoupling of its own beyond the periphery's capacitance.
+The two sections took 599 um2 in the kit's device cells (``make switch-area``), 258 um2 for the 240 um section. The 360 um section scales from that to about 390 um2, 12 % of sram_core's 3188 um2, but ``make switch-area`` has not been run on it. Its gate capacitance is about 0.5 pF (1.3 to 1.5 fF/um, ``switch_devices``). VDDP has no decoupling of its own beyond the periphery's capacitance.
 
 Read level through a sleep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -214,9 +233,9 @@ Sleep current
 
 ``standby`` runs the macro on a zero and on a one background. Each run starts from an operating point of the idle macro with the cells held by ``.ic``, idles for 10 us and then sleeps to 400 us, ISO rising an edge before SLP. The idle current is the mean over 9 to 10 us and the sleep current the mean over 390 to 400 us; the windows 5 us and 100 us earlier show the drift. Hot, VDDP is down well inside the run. Cold, it would take far longer, so the cold sleep figures are those of a rail still near VDD, at picoamperes. The array's share comes from a lone core in the same state on its own supply. The shares of the periphery are device currents: the switch's drain current, the top drain current of every WL and BL pull-down stack, the PMOS source current of every stage of sram_sleep, and the current drawn from the VRD and VREF sources. A pin that returns current to its source passes on current drawn from VDD, so it counts as none there. The rest is what is left.
 
-The rows compare the periphery's current on the worse background with the array's mean over the two backgrounds, as the specification averages the standby leakage over stored zero and one. A one background draws about half the array current of a zero background (704 against 1371 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so against a one background alone the periphery is 19.1 % at ff and 30.1 % at ss, 1.08 V, 125 C (subsection Against a one background alone).
+The rows take the periphery's and the switch's current on each background against the array's own current on the same background, and judge the worse background. A one background draws about half the array current of a zero background (704 against 1371 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so the one background sets both rows (subsection Against a one background alone). Until CI run J the rows took the array's mean over the two backgrounds instead.
 
-Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run J, extracted core). The periphery is the worse background's, and its share is against the array's mean:
+Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run J, extracted core, with the header of two sections). The periphery is the worse background's, and its share in this table is against the array's mean, as the rows then took it:
 
 ==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
 Corner          Idle, zero  Sleep, zero  Sleep, one  Array, mean  Periphery    Share       VDDP asleep
@@ -261,11 +280,11 @@ ss, 125 C, one        62.7        18.9         30.1          10.6
 
 The thick tail cut took about 41 nA off the periphery at ff, and the one background there went from 25.3 % to 19.1 %, but the switch is still over its 5 % there, and ss, 1.08 V, 125 C stays near 30 % without a change of the reference path in sleep. CI run of commit 43712c8 had given 25.3, 32.0 and 6.6 % for the same three figures.
 
-The rows keep the array's mean, and signoff/pending lists the one background (``sleep-one-background``) until the reference path is rebuilt. Three levers were measured outside CI before this revision, on a scratch copy of the tree that was not committed, to size what the reading would cost:
+The rows now take each share against the same background's array. The switch meets its row since the header became one section of 360 um (4.2 % at ff, 1.32 V, 125 C, section Switch sizing). The periphery at ss, 1.08 V, 125 C does not yet, and signoff/pending lists the row sleep_periphery until the reference path is rebuilt. Three levers were measured outside CI before this revision, on a scratch copy of the tree that was not committed, to size what the reading would cost:
 
 - The StrongARM's tail stack (now built, with a 4 um cut). An operating point of one amplifier in sleep (schematic; BL at VDD, VREF at VDD - 0.1 V, PCH_B and SAE low, ISO high, VDDP at 3 mV) puts 3.12 nA through the lv cut of 2 um at ff, 1.32 V, 125 C, 50 nA over the 16 amplifiers, the largest part of the rest there. A thick NMOS cut of 6 um passes 0.22 nA, and the amplifier then draws 1.50 nA instead of 4.39 nA. At ss, 1.08 V, 125 C it saves 1.4 nA in all. It would add about 0.2 pF of gate to ISO_B, which must rise before the first access after a wake.
 - The reference nodes. In sleep REF sits at VREF, 100 mV below the wells of its 16 dummy access devices, and their junctions return 0.46 nA per amplifier through the VREF pin at ss, 1.08 V, 125 C (7.3 nA in all, over a third of the periphery there; 8.1 nA at ff). A thick PMOS of 2 um between the reference switch and VREF, off on ISO, with REF parked at VDD by a 0.3 um PMOS on ISO_B, brings the amplifier to 0.08 nA at ss, 1.08 V, 125 C. It adds some 14 kOhm at ss, -40 C to the reference's sampling path, and it leaves the switch's far side a node of a few fF, so more of the switch's charge would land on REF when PCH_B rises. A single cut at the pin instead leaves the line near VDD at the wake, to settle through the pin's 2 kOhm before the first read samples it. Both change the sampling that the read margin of revision B is to rebuild, so neither was built here.
-- The switch. One section of 400 um opened at once (instead of 240 um and then 320 um) woke in 2.88 ns at ss, 1.08 V, -40 C from a rail at ground (3.46 ns now) with a 3.7 mV dip, and dipped the pin 13.7 mV at ff, 1.32 V, 125 C (``wake``, schematic periphery). At ff, though, VDDP fell more than 30 mV below VDD for about 1.1 ns when ISO released the clamps, so the wake measure read 5.13 ns there. Its off-state current would be about 32 nA at ff, 1.32 V, 125 C by scaling, 4.6 % of the one background's array.
+- The switch. One section of 400 um opened at once (instead of 240 um and then 320 um) woke in 2.88 ns at ss, 1.08 V, -40 C from a rail at ground (3.46 ns now) with a 3.7 mV dip, and dipped the pin 13.7 mV at ff, 1.32 V, 125 C (``wake``, schematic periphery). At ff, though, VDDP fell more than 30 mV below VDD for about 1.1 ns when ISO released the clamps, so the wake measure read 5.13 ns there. Its off-state current would be about 32 nA at ff, 1.32 V, 125 C by scaling, 4.6 % of the one background's array. The header is now one section of 360 um (section Switch sizing).
 
 The first and third together would bring the one background at ff, 1.32 V, 125 C to about 17 % and the switch to about 4.6 %, by adding the measured savings, not by a run of the macro. At ss, 1.08 V, 125 C the periphery would still be about 27 % of the one background's array without the second.
 

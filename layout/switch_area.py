@@ -2,8 +2,7 @@
 import pya
 
 DEVICES = (
-    ("switch, first section", "pmosHV", "240u", "0.45u", "48"),
-    ("switch, second section", "pmosHV", "320u", "0.45u", "64"),
+    ("switch", "pmosHV", "360u", "0.45u", "72"),
     ("VRD cut", "nmos", "160u", "0.13u", "16"),
     ("VRD dummy", "nmos", "440u", "0.13u", "44"),
 )

@@ -16,28 +16,19 @@ XISO_INT_P ISO_INT ISO_B VDD VDD sg13_lv_pmos w=6.0u l=0.13u $ clamps on before 
 
 * sleep buffer
 XSLP_B_N SLP_B SLP VSS VSS sg13_hv_nmos w=2.0u l=0.45u
-XSLP_B_P SLP_B SLP VDD VDD sg13_hv_pmos w=30u l=0.45u ng=3   $ starts the wake, into about 0.1 pF of gate
+XSLP_B_P SLP_B SLP VDD VDD sg13_hv_pmos w=30u l=0.45u ng=3   $ starts the wake, into about 0.07 pF of gate
 
-* gate drive, first section
-* The first section alone charges VDDP from ground, so its width sets the rush current.
-XGATE_A_N GATE_A SLP_B VSS VSS sg13_hv_nmos w=24u l=0.45u ng=4 $ opens the first section within about 0.5 ns at ss
-XGATE_A_P GATE_A SLP_B VDD VDD sg13_hv_pmos w=4.0u l=0.45u
-
-* gate drive, second section: a NAND of SLP_B and VDDP itself
-* The main section opens only once VDDP has passed the NMOS threshold, from any level that a sleep
-* left it at, so it adds little to the rush. In sleep SLP_B keeps the NAND's stack open, so a VDDP
-* drifting through mid-rail draws no current through it. VDDP reaches only gates here.
-XGATE_B_P1 GATE_B SLP_B VDD VDD sg13_hv_pmos w=4.0u l=0.45u
-XGATE_B_P2 GATE_B VDDP VDD VDD sg13_hv_pmos w=1.0u l=0.45u  $ holds the section off while VDDP is low
-XGATE_B_N1 GATE_B SLP_B STACK VSS sg13_hv_nmos w=24u l=0.45u ng=4
-XGATE_B_N2 STACK VDDP VSS VSS sg13_lv_nmos w=8.0u l=0.13u   $ thin, so that it opens at a low VDDP when cold
+* gate drive
+XGATE_N GATE SLP_B VSS VSS sg13_hv_nmos w=36u l=0.45u ng=6   $ 1 um for every 10 um of switch, well inside the wake at ss
+XGATE_P GATE SLP_B VDD VDD sg13_hv_pmos w=4.0u l=0.45u
 
 * supply switch, thick-oxide PMOS, source and well on VDD
-* The width is set by the wake at ss, 1.08 V, -40 C, where the thick PMOS gives only 5 uA/um in
-* saturation, and held by its leakage when hot: 77 pA/um at ff, 1.32 V, and 12 pA/um at ss, 1.08 V,
-* where the whole periphery is allowed about 21 nA.
-XSWITCH_A VDDP GATE_A VDD VDD sg13_hv_pmos w=240u l=0.45u ng=48   $ about 6 mA at ff from ground, well inside the VDD dip
-XSWITCH_B VDDP GATE_B VDD VDD sg13_hv_pmos w=320u l=0.45u ng=64   $ the rest, for the wake at ss and the active drop
+* The width is held by its leakage when hot, 82 pA/um at ff, 1.32 V, 125 C, against the array on a
+* one background, which draws about half of a zero background's current. It opens in one step.
+* Staged, its first section alone had to lift VDDP past the threshold of the NAND that opened the
+* rest, which stretched the wake at ss, -40 C to 3.8 ns with 160 um, while the whole width at once
+* dips the VDD pin only about 14 mV at ff.
+XSWITCH VDDP GATE VDD VDD sg13_hv_pmos w=360u l=0.45u ng=72   $ wakes in 2.8 ns at ss; 4.2 % of a one background's array at ff
 
 * read level cut
 * The word-line drivers' read gates reach VRD only through this device, so no driver powering up at
