@@ -5,10 +5,6 @@ VDDM vddm 0 {vdd}
 VDD vdd 0 {vdd}
 VSS vss 0 0
 
-* reference through its source impedance
-VVREF vref_source 0 {vref}
-RVREF vref_source vref 2k
-
 * clock and reset
 VCLK clk_source 0 pulse(0 {vdd} 1n 50p 50p 950p 2n)
 RCLK clk_source clk 1k

@@ -18,6 +18,10 @@
 VVRD vrd_source 0 {vrd + vrd_shift}
 RVRD vrd_source vrd 1.5k
 
+* sense reference through its source impedance, at its law or at an edge of its window
+VVREF vref_source 0 {vref + vref_shift}
+RVREF vref_source vref 2k
+
 .save v(done) v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 .tran 100p 146n
 * The error bits are read on DONE's edge, so every one of them fails if DONE never rises.

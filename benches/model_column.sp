@@ -39,7 +39,7 @@ RVREF vref_source vref 2k
 
 Xcore wl15 wl14 wl13 wl12 wl11 wl10 wl9 wl8 wl7 wl6 wl5 wl4 wl3 wl2 wl1 wl0
 + bl15 bl14 bl13 bl12 bl11 bl10 bl9 bl8 bl7 bl6 bl5 bl4 bl3 bl2 bl1 bl0 pch_b vdd_core 0 sram_core
-Xsa bl15 vref pch_b sae dout 0 vdd_core vdd_core vdd_core 0 sram_sa
+Xsa bl15 vref pch_b sae dout 0 0 vdd_core vdd_core vdd_core 0 sram_sa
 Xwdrv din wre bl15 vdd_core vdd_core vdd_core 0 sram_wdrv
 Xnext dout_b dout vdd_bench 0 sg13g2_inv_1
 

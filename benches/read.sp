@@ -17,6 +17,7 @@
 .csparam supply={vdd}
 .csparam read_level={vrd + vrd_shift}
 .csparam start_level={one_start}
+.csparam reference={vref + vref_shift}
 
 * sequencer and host image
 * The path is relative to the project root, which the control section makes the working folder.
@@ -26,6 +27,10 @@
 * read level through its source impedance, at its law or at an edge of its window
 VVRD vrd_source 0 {vrd + vrd_shift}
 RVRD vrd_source vrd 1.5k
+
+* sense reference through its source impedance, at its law or at an edge of its window
+VVREF vref_source 0 {vref + vref_shift}
+RVREF vref_source vref 2k
 
 * trip point of a lone cell, its ST ramped slowly through the run
 VTRIP trip_ramp 0 pwl(0 0 148n {vdd})
@@ -39,7 +44,7 @@ set xtrtol=7
 setcs project = "$ROOT"
 cd $project
 save v(xmacro.wl0) v(xmacro.wl14) v(xmacro.wl15) v(xmacro.sae_int) i(vddm) v(done) v(xtrip.st) v(xtrip.stb)
-save v(vddm) v(xmacro.vddp) v(xmacro.wre_int) i(vvrd)
+save v(vddm) v(xmacro.vddp) v(xmacro.wre_int) i(vvrd) i(vvref) v(vref) v(xmacro.pch_b_int)
 save v(errors7) v(errors6) v(errors5) v(errors4) v(errors3) v(errors2) v(errors1) v(errors0)
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xmacro.bl$bit) v(xmacro.xsa{$bit}.ref) v(dout$bit)
@@ -95,6 +100,27 @@ foreach read 1 2 3 4 5 6
   end
 end
 let tn1 = ts1 + 8e-9
+
+* precharge release of each read, 6 ns before SAE, and the kick that the reference switches give
+* the VREF line there
+let vref_kick = -10
+foreach read 1 2 3 4 5 6
+  let tr$read = -1
+  let search_from = ts$read - 7e-9
+  meas tran tr$read WHEN v(xmacro.pch_b_int)=$&half RISE=1 FROM=$&search_from
+  if tr$read lt 0
+    let missing = missing + 1
+    echo "read: no precharge release before read $read"
+  else
+    let kick_from = tr$read
+    let kick_to = tr$read + 1.5e-9
+    let kick = -10
+    meas tran kick MAX v(vref) FROM=$&kick_from TO=$&kick_to
+    if kick - const.reference gt vref_kick
+      let vref_kick = kick - const.reference
+    end
+  end
+end
 let tn2 = ts2 + 8e-9
 let tn4 = ts4 + 8e-9
 let tn5 = ts5 + 8e-9
@@ -105,6 +131,18 @@ let margin_one = 10
 let margin_zero = 10
 let access = 0
 let st_low = 10
+let ref_step = -10
+let bl_step = -10
+let ref_sampled = -10
+let bl_released = -10
+let one_fall = -10
+let margin_one_before = 10
+let margin_zero_before = 10
+foreach read 1 2 3 4 5
+  let one_at_sae$read = 10
+  let zero_at_sae$read = -10
+  let ref_at_sae$read = 0
+end
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
 * the bit read in each access, and the one before it on DOUT
@@ -140,6 +178,69 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       if level gt zero_high
         let zero_high = level
       end
+    end
+
+* steps of REF and BL over the precharge release, from just before it to 1.5 ns after, when the
+* switches are off and the word-line has not yet moved
+    let before = tr$read - 0.1e-9
+    let after = tr$read + 1.5e-9
+    let ref_before = -1
+    let ref_after = -1
+    let bl_before = -1
+    let bl_after = -1
+    meas tran ref_before FIND v(xmacro.xsa{$bit}.ref) AT=$&before
+    meas tran ref_after FIND v(xmacro.xsa{$bit}.ref) AT=$&after
+    meas tran bl_before FIND v(xmacro.bl$bit) AT=$&before
+    meas tran bl_after FIND v(xmacro.bl$bit) AT=$&after
+    if ref_after - ref_before gt ref_step
+      let ref_step = ref_after - ref_before
+    end
+    if bl_after - bl_before gt bl_step
+      let bl_step = bl_after - bl_before
+    end
+    if ref_after - const.reference gt ref_sampled
+      let ref_sampled = ref_after - const.reference
+    end
+    if bl_after - const.supply gt bl_released
+      let bl_released = bl_after - const.supply
+    end
+
+* both inputs just before SAE rises, and the one's fall from the word-line's edge to SAE
+    let before_sae = ts$read - 0.1e-9
+    let bl_sae = -1
+    let ref_sae = -1
+    meas tran bl_sae FIND v(xmacro.bl$bit) AT=$&before_sae
+    meas tran ref_sae FIND v(xmacro.xsa{$bit}.ref) AT=$&before_sae
+    if value$read eq 1
+      if bl_sae - ref_sae lt margin_one_before
+        let margin_one_before = bl_sae - ref_sae
+      end
+      let wordline_edge = tw$read
+      let bl_edge = -1
+      meas tran bl_edge FIND v(xmacro.bl$bit) AT=$&wordline_edge
+      if bl_edge - level gt one_fall
+        let one_fall = bl_edge - level
+      end
+    else
+      if ref_sae - bl_sae lt margin_zero_before
+        let margin_zero_before = ref_sae - bl_sae
+      end
+    end
+
+* levels of each checkerboard read for REF's place between them
+    if $read lt 6
+      if value$read eq 1
+        if level lt one_at_sae$read
+          let one_at_sae$read = level
+        end
+      else
+        if level gt zero_at_sae$read
+          let zero_at_sae$read = level
+        end
+      end
+      let ref_level_sae = -1
+      meas tran ref_level_sae FIND v(xmacro.xsa{$bit}.ref) AT=$&instant
+      let ref_at_sae$read = ref_at_sae$read + ref_level_sae / 16
     end
 
 * margin where the latch node of the winning side falls through VDD/2
@@ -214,16 +315,28 @@ foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* REF's distance from the midpoint of the lowest one and the highest zero of each checkerboard read,
+* the largest either way
+let ref_distance = 0
+foreach read 1 2 3 4 5
+  let distance = ref_at_sae$read - (one_at_sae$read + zero_at_sae$read) / 2
+  if abs(distance) gt abs(ref_distance)
+    let ref_distance = distance
+  end
+end
+
 * energy of the all-zero read, from the macro's own supply over its eight periods
 let read_start = ts6 - 8e-9
 let read_end = ts6 + 8e-9
 let charge_read = 1
 meas tran charge_read INTEG i(vddm) FROM=$&read_start TO=$&read_end
 
-* current that the VRD source delivers, averaged over the same read; negative where it sinks the
-* word-line's charge
+* current that the VRD and VREF sources deliver, averaged over the same read; negative where VRD
+* sinks the word-line's charge
 let vrd_read = 1
 meas tran vrd_read AVG i(vvrd) FROM=$&read_start TO=$&read_end
+let vref_read = 1
+meas tran vref_read AVG i(vvref) FROM=$&read_start TO=$&read_end
 
 * drop across the supply switch, averaged over the all-zero read and over the first write, each
 * from its edge 0 to the next, and its peak over every access
@@ -262,8 +375,28 @@ else
   echo "energy_pj = $&energy_pj"
   echo "one_start_gap_mv = $&one_start_gap_mv"
   echo "st_one_low_mv = $&st_one_low_mv"
+  let vref_kick_mv = 1e3 * vref_kick
+  let ref_step_mv = 1e3 * ref_step
+  let bl_step_mv = 1e3 * bl_step
+  let ref_sampled_mv = 1e3 * ref_sampled
+  let bl_released_mv = 1e3 * bl_released
+  let one_fall_mv = 1e3 * one_fall
+  let ref_distance_mv = 1e3 * ref_distance
+  let margin_one_before_mv = 1e3 * margin_one_before
+  let margin_zero_before_mv = 1e3 * margin_zero_before
+  echo "vref_kick_mv = $&vref_kick_mv"
+  echo "ref_step_mv = $&ref_step_mv"
+  echo "bl_step_mv = $&bl_step_mv"
+  echo "ref_sampled_mv = $&ref_sampled_mv"
+  echo "bl_released_mv = $&bl_released_mv"
+  echo "one_fall_mv = $&one_fall_mv"
+  echo "ref_distance_mv = $&ref_distance_mv"
+  echo "margin_one_before_mv = $&margin_one_before_mv"
+  echo "margin_zero_before_mv = $&margin_zero_before_mv"
   let i_vrd_read_ua = -1e6 * vrd_read
   echo "i_vrd_read_ua = $&i_vrd_read_ua"
+  let i_vref_read_na = -1e9 * vref_read
+  echo "i_vref_read_na = $&i_vref_read_na"
   let drop_read_mv = 1e3 * drop_read
   let drop_write_mv = 1e3 * drop_write
   let drop_mean_mv = 1e3 * max(drop_read, drop_write)

@@ -72,7 +72,7 @@ Iprobe_bl bl 0 pulse(0 24u 99.69n 20p 20p 480p 1)
 Iprobe_ref xsa.ref 0 pulse(0 24u 99.69n 20p 20p 480p 1)
 
 * sense amplifier and its load
-Xsa bl vref pch_b sae dout 0 vdd_sa vdd_sa vdd_sa 0 sram_sa
+Xsa bl vref pch_b sae dout 0 0 vdd_sa vdd_sa vdd_sa 0 sram_sa
 Xnext dout_b dout vdd 0 sg13g2_inv_1
 Xwire_out dout 0 cparasitic c=5f
 

@@ -52,7 +52,7 @@ Xaccess14 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
 Xaccess15 bl vdd 0 vdd sg13_lv_pmos w=1.2u l=0.28u
 
 * sense amplifier and its load
-Xsa bl vref pch_b sae dout 0 vdd vdd vdd 0 sram_sa
+Xsa bl vref pch_b sae dout 0 0 vdd vdd vdd 0 sram_sa
 Xnext dout_b dout vdd 0 sg13g2_inv_1
 Xwire_out dout 0 cparasitic c=5f
 

@@ -166,15 +166,17 @@ let vddp_asleep = -1
 meas tran vddp_asleep FIND v(xmacro.vddp) AT=$&t_slp_fall
 let pin_low = -1
 meas tran pin_low MIN v(vddm) FROM=$&t_slp_fall TO=$&t_release
-* VDDP's last entry into the band 30 mV under the pin before the first access; a rail that never
-* left the band in a cold sleep has woken at SLP's fall
+* VDDP's last entry into the band 30 mV under the pin before the first access, whose first edge comes
+* a period before its precharge release; a rail that never left the band in a cold sleep has woken at
+* SLP's fall. Up to the release itself, the access's own drop at ss took VDDP 30.04 mV under the pin.
+let t_access = t_release - 2e-9
 let gap = v(xmacro.vddp) - v(vddm) + 0.03
 let t_awake = -1
-meas tran t_awake WHEN gap=0 RISE=LAST FROM=$&t_slp_fall TO=$&t_release
+meas tran t_awake WHEN gap=0 RISE=LAST FROM=$&t_slp_fall TO=$&t_access
 if t_awake lt 0
-  let gap_release = -1
-  meas tran gap_release FIND gap AT=$&t_release
-  if gap_release gt 0
+  let gap_access = -1
+  meas tran gap_access FIND gap AT=$&t_access
+  if gap_access gt 0
     let t_awake = t_slp_fall
   else
     let missing = missing + 1

@@ -25,6 +25,7 @@
 
 .csparam supply={vdd}
 .csparam read_level={vrd + vrd_shift}
+.csparam reference={vref}
 
 * the macro's supply: the ideal source through 2 Ohm, with the chip's 10 pF of decoupling at the pin
 VSUPPLY supply 0 {vdd}
@@ -89,7 +90,7 @@ XLOAD0 load0 dout0 vdd vss sg13g2_buf_2
 .control
 save v(vddm) v(xmacro.vddp) v(xmacro.vrd_int) v(vrd) v(slp) v(iso) v(xmacro.pch_b_int) v(xmacro.sae_int)
 foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  save v(xmacro.wl$index) v(xmacro.bl$index) v(dout$index)
+  save v(xmacro.wl$index) v(xmacro.bl$index) v(dout$index) v(xmacro.xsa{$index}.ref)
   foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xmacro.xcore.xarray_xrow{$index}_xcell{$bit}_st) v(xmacro.xcore.xarray_xrow{$index}_xcell{$bit}_stb)
   end
@@ -137,20 +138,37 @@ foreach index 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 
 * the rails through the wake: VDDP's last entry into the band 30 mV under the pin before the first
-* access, or none if it never left it
+* access, whose first edge comes a period before its precharge release
 let pin_low = -1
 meas tran pin_low MIN v(vddm) TO=$&t_release
+let t_access = t_release - 2e-9
 let gap = v(xmacro.vddp) - v(vddm) + 0.03
 let t_awake = -1
-meas tran t_awake WHEN gap=0 RISE=LAST TO=$&t_release
+meas tran t_awake WHEN gap=0 RISE=LAST TO=$&t_access
 if t_awake lt 0
   let missing = missing + 1
   echo "wake: VDDP never came within 30 mV of VDD"
 end
+* VDDP's sag below the pin once ISO releases the clamps and the switched logic starts to draw
+let sag = v(vddm) - v(xmacro.vddp)
+let iso_sag = -1
+meas tran iso_sag MAX sag FROM=$&t_iso_fall TO=$&t_release
 let vrd_high = -1
 meas tran vrd_high MAX v(vrd) FROM=$&t_iso_fall
 let vrd_sense = -1
 meas tran vrd_sense FIND v(vrd) AT=$&t_sense
+
+* REF just before the first read's precharge release, the farthest from VREF's law, after starting
+* at VDD
+let ref_wake = 0
+let before = t_release - 0.1e-9
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let level = -1
+  meas tran level FIND v(xmacro.xsa{$bit}.ref) AT=$&before
+  if abs(level - const.reference) gt abs(ref_wake)
+    let ref_wake = level - const.reference
+  end
+end
 
 * the first read, word 14 (0x5555), its ones starting at their standby level: bit-line signal at
 * the rise of SAE, and DOUT a period after SAE falls
@@ -215,6 +233,10 @@ else
   echo "vrd_wake_step_mv = $&vrd_wake_step_mv"
   echo "vrd_sense_mv = $&vrd_sense_mv"
   echo "signal_mv = $&signal_mv"
+  let vddp_iso_sag_mv = 1e3 * iso_sag
+  echo "vddp_iso_sag_mv = $&vddp_iso_sag_mv"
+  let ref_wake_mv = 1e3 * ref_wake
+  echo "ref_wake_mv = $&ref_wake_mv"
 end
 .endc
 .end

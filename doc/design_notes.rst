@@ -219,7 +219,7 @@ The mean drop over an access at ss, 1.08 V, -40 C is 5.2 mV, its peak 43.9 mV, a
 
 The buffers on VDD have thick devices wherever a device is off in sleep, wide where the wake at ss, -40 C needs speed. ISO_B is pulled down by a 6 um thin NMOS, which must drop it and raise ISO_INT within the period before SLP at ss, -40 C (section Failures met). Thick PMOS of 60 and 30 um pull up ISO_B and SLP_B: at 5 uA/um against 9 pA/um of leakage at ss, 1.08 V, 125 C they do better than the long thin PMOS, whose 1.0 um version gives 21 uA/um for 63 pA/um.
 
-The two sections took 599 um2 in the kit's device cells (``make switch-area``), 258 um2 for the 240 um section. The 360 um section scales from that to about 390 um2, 12 % of sram_core's 3188 um2, but ``make switch-area`` has not been run on it. Its gate capacitance is about 0.5 pF (1.3 to 1.5 fF/um, ``switch_devices``). VDDP has no decoupling of its own beyond the periphery's capacitance.
+In the kit's device cells the 360 um section is 61.30 x 6.24 um, 383 um2 or 12.0 % of sram_core's 3199 um2, where the two sections took 599 um2 (``make switch-area``). Its gate capacitance is about 0.5 pF (1.3 to 1.5 fF/um, ``switch_devices``). VDDP has no decoupling of its own beyond the periphery's capacitance.
 
 Read level through a sleep
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

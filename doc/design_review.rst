@@ -187,7 +187,7 @@ The retention sleep mode was reviewed before design work against the specificati
 Review of the retention sleep mode
 ----------------------------------
 
-The landed sleep mode was read with its netlists, benches and notes, its sleep, wake and standby benches were rerun at ff and ss on a copy, and the waveforms of a wake at ss, 1.08 V, -40 C were read through the first read. A word-line and cell run at sf, 1.08 V, 125 C with VRD moved under its law followed. The findings on the read level are tabled here. Those on the reference path and the sleep shares (G1, W1, W2, W3) are carried by the reference path's work and are not covered yet.
+The landed sleep mode was read with its netlists, benches and notes, its sleep, wake and standby benches were rerun at ff and ss on a copy, and the waveforms of a wake at ss, 1.08 V, -40 C were read through the first read. A word-line and cell run at sf, 1.08 V, 125 C with VRD moved under its law followed. One reading of the read bench's waveforms on the signed-off macro, at ff, 1.32 V, 125 C and at ss, 1.08 V, -40 C with the VREF pin saved, gave G1.
 
 .. list-table::
    :header-rows: 1
@@ -208,3 +208,23 @@ The landed sleep mode was read with its netlists, benches and notes, its sleep, 
      - At sf, 1.08 V, 125 C a zero being read flipped with VRD 30 mV under its law in the word-line bench, while the lone cell kept 238 mV of margin over 50 samples. The cell bench holds the bit-line at VDD through 2 kOhm and the word-line bench through an ideal source. With the same ideal source the lone cell flips 20 mV under the law, so the bit-line's source, not the driver's transient, made the difference. A wider MD moves the edge but costs the write of a one at fs, 1.32 V, -40 C, which is the same contest of MA against MD with the word-line at VSS.
      - MA lengthened to 0.28 um and MD widened to 1.3 um, which keeps 184 mV of margin for a zero being read with an ideal bit-line at VRD = VDD - 0.73 V at sf, and the write driver's pull-up made strong enough to write a one at fs, 1.32 V, -40 C. VRD's law moved to VDD - 0.70 V, with a window of 30 mV each way (design notes, section Read level and its window).
      - Rows wordline_read_disturb and read_disturb_mismatch at the law and 30 mV under it (wordline_read_disturb_read_level_low, read_disturb_mismatch_read_level_low), write_one_mismatch and written_one_level; ``wordline`` prints the undershoot and the release's kick on the zero at every corner.
+   * - G1
+     - high
+     - When PCH_B rises, the 16 reference switches dump their channel charge on the VREF line, which has only the pin's 2 kOhm behind it. The line jumps 178 mV at ff, 1.32 V, 125 C and 147 mV at ss, 1.08 V, -40 C, and REF is sampled 37 mV above VREF at ff and 20 mV at ss, while the bit-lines step 14.5 and 11 mV. At ff a one read from its standby level stands 6 mV above its reference just before SAE, and its margin at the decision leans on the kickback's asymmetry.
+     - Each reference switch reaches VREF through a thick cut of its own, whose resistance keeps the switches' charge off the shared line, and the switch is halved to 0.5 um so that REF steps about as far as the bit-line. A MIM on the line was tried and not kept (design notes, section Reference path).
+     - ``read`` prints at every corner the line's kick, REF's and BL's steps at the release, REF less VREF's law, and both margins just before SAE and at the decision. Rows sense_margin_one and sense_margin_zero.
+   * - W1
+     - high
+     - The sleep rows take the periphery against the array's mean over a zero and a one background. On a one background alone the periphery is 25.3 % of the array at ff, 1.32 V, 125 C and 32.0 % at ss, 1.08 V, 125 C, and the switch 6.6 % at ff.
+     - Each share is taken against the array on the same background, and the worse background is judged. The reference nodes are cut from VREF in sleep, and the header is one section of 360 um (design notes, sections Switch sizing and Reference path).
+     - Rows sleep_periphery (ff and ss, 125 C) and sleep_switch (ff), on the worse background against the same background's array; ``standby`` prints every share on each background at every corner.
+   * - W2
+     - high
+     - The one margin at ff is 3.4 sigma of the sense offset, and the offset is known only at tt, ss and ff, so the margin in sigmas is unknown at fs and sf.
+     - The offset is taken over 50 samples at all five corners, and both margins are held at 4.5 times the offset row's 8 mV.
+     - Row sense_offset at all five corners; rows sense_margin_one and sense_margin_zero at every corner, and at the window edges where each is weakest (sense_margin_one_reference_high, sense_margin_zero_read_level_high).
+   * - W3
+     - medium
+     - At ss the one's bit-line falls 53 mV from the word-line's edge to SAE, while REF moves 2 mV, and no bench prints it. REF then sits about 16 mV above the midpoint of the two levels at ss.
+     - ``read`` prints the one's fall and REF's distance from the midpoint of the lowest one and the highest zero at every corner. VREF's law moved to VDD - 0.11 V from them and from the margins at both ends of its window (design notes, section Reference path).
+     - Figures one_fall_mv and ref_distance_mv of ``read`` at every corner; the margins of W2.

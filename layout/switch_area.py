@@ -6,7 +6,7 @@ DEVICES = (
     ("VRD cut", "nmos", "160u", "0.13u", "16"),
     ("VRD dummy", "nmos", "440u", "0.13u", "44"),
 )
-CORE_AREA_UM2 = 44.32 * 71.94
+CORE_AREA_UM2 = 44.32 * 72.18
 
 layout = pya.Layout()
 layout.dbu = 0.001

@@ -67,7 +67,7 @@ def macro():
               f"Xcore {bus('WL', WORDS)} {bus('BL', BITS)} PCH_B_INT VDD VSS sram_core", "", "* write drivers"]
     lines += [f"Xwdrv{bit} DIN{bit} WRE_INT BL{bit} ISO_B VDDP VDD VSS sram_wdrv" for bit in range(BITS)]
     lines += ["", "* sense amplifiers"]
-    lines += [f"Xsa{bit} BL{bit} VREF PCH_B_INT SAE_INT DOUT{bit} ISO_INT ISO_B VDDP VDD VSS sram_sa" for bit in range(BITS)]
+    lines += [f"Xsa{bit} BL{bit} VREF PCH_B_INT SAE_INT DOUT{bit} SLP ISO_INT ISO_B VDDP VDD VSS sram_sa" for bit in range(BITS)]
     lines += [".ends sram_macro", ""]
     return "\n".join(lines)
 
@@ -82,7 +82,8 @@ def start_state(stored=None, latches=True):
     `stored` maps a word to the data it starts with instead, its ones at the level {one_start}, which the deck sets.
     The drivers' side of the VRD cut starts at {vrd + vrd_shift}, the read level of the deck, as an awake macro holds it, since the benches start in a reset
     that holds ISO high and would leave that line wherever the operating point put it.
-    Without `latches` the output latches and that line are left to the deck, for a macro that starts asleep.
+    Without `latches` the output latches and that line are left to the deck, for a macro that starts asleep,
+    and each amplifier's REF starts at VDD, where its junctions pull it once a sleep has cut it from VREF.
     """
     stored = stored or {}
     lines = [HEADER, "* start state of the macro in the benches: zero background but the words listed"
@@ -101,6 +102,8 @@ def start_state(stored=None, latches=True):
         outputs = " ".join(f"v(xmacro.xsa{bit}.hold)=0 v(xmacro.xsa{bit}.hold_b)={{vdd}}" for bit in range(BITS))
         lines.append(f".ic {outputs}")
         lines.append(".ic v(xmacro.vrd_int)={vrd + vrd_shift}")
+    else:
+        lines.append(f".ic {' '.join(f'v(xmacro.xsa{bit}.ref)={{vdd}}' for bit in range(BITS))}")
     lines.append("")
     return "\n".join(lines)
 

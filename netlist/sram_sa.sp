@@ -1,11 +1,19 @@
 * StrongARM sense amplifier against its own sampled reference
 
-.subckt sram_sa BL VREF PCH_B SAE DOUT ISO ISO_B VDDP VDD VSS
+.subckt sram_sa BL VREF PCH_B SAE DOUT SLP ISO ISO_B VDDP VDD VSS
 
 * reference sample, always on
 * REF, its switch and its dummies stay on VDD, as the bit-line does.
-* The switch copies the precharge device so that both inputs take the same charge when PCH_B rises.
-Xref_switch REF PCH_B VREF VDD sg13_lv_pmos w=1.0u l=0.13u
+* Half the precharge device, because the cut below makes the switch's far side a small node that
+* returns part of its charge: REF then steps as far as the bit-line when PCH_B rises, 13.0 against
+* 13.0 mV at ff and 7.7 against 12.1 mV at ss. With 1 um REF stepped 26.6 mV at ff.
+Xref_switch REF PCH_B REF_IN VDD sg13_lv_pmos w=0.5u l=0.13u
+
+* cut from VREF in sleep
+* Asleep, the dummies' junctions would return 0.46 nA per amplifier through the VREF pin at ss,
+* 1.08 V, 125 C, so SLP opens the path and REF floats up to VDD. Awake, the cut's 7 kOhm at ss, -40 C
+* keeps the 16 switches' release charge off the shared line, whose kick fell from 171 to 42 mV at ff.
+Xref_cut REF_IN SLP VREF VDD sg13_hv_pmos w=4.0u l=0.45u
 
 * column dummy
 * REF carries the bit-line's own devices, so that its junctions and overlaps follow the column across corners and the kick lands on equal nodes.
@@ -32,8 +40,9 @@ Xdummy_write_n REF VSS DUMMY_PULL_N VSS sg13_lv_nmos w=1.0u l=0.13u
 * A copy of the 6 um pull-up added 3.6 fF to REF at tt, ss and ff alike (column bench with and without
 * it), but in sleep its junction sits 100 mV under its well and leaked into the VREF pin, so the MIM
 * carries that capacitance instead. 2.75 x 2.75 um stood for the wire alone (11.8 fF at 1.5 fF/um2 and
-* 0.04 fF/um of edge), sized from the column bench on the extracted core.
-Xref_cap REF VSS cap_cmim w=3.15u l=3.15u
+* 0.04 fF/um of edge), sized from the column bench on the extracted core. It grew from 3.15 um for
+* the half of the reference switch's junction that went with its width.
+Xref_cap REF VSS cap_cmim w=3.2u l=3.2u
 
 * StrongARM, always on
 * The latch and its reset sit on VDD, so in sleep SAE falls with VDDP and the reset holds every
