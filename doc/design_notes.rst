@@ -46,7 +46,7 @@ A written one overshoots VDD when the word-line returns to VDD, through MA's gat
 Read level and its window
 -------------------------
 
-VRD and VREF each follow one law in VDD, set in ``benches/levels.sp`` for every bench: VRD = VDD - 0.70 V and VREF = VDD - 0.12 V. Both come from the bench through a real source impedance (1.5 kOhm for VRD, 2 kOhm for VREF). VRD may sit anywhere within 30 mV of its law. The benches that run an edge of that window move their own VRD source by ``vrd_shift``, and the rows of each edge run at the corner where it is worst: the low edge (VDD - 0.73 V), which strengthens the read and its disturb, at sf, 1.08 V, 125 C, and the high edge (VDD - 0.67 V), which weakens the read, at ss, 1.08 V, -40 C.
+VRD and VREF each follow one law in VDD, set in ``benches/levels.sp`` for every bench: VRD = VDD - 0.70 V and VREF = VDD - 0.11 V. Both come from the bench through a real source impedance (1.5 kOhm for VRD, 2 kOhm for VREF). VRD may sit anywhere within 30 mV of its law. The benches that run an edge of that window move their own VRD source by ``vrd_shift``, and the rows of each edge run at the corner where it is worst: the low edge (VDD - 0.73 V), which strengthens the read and its disturb, at sf, 1.08 V, 125 C, and the high edge (VDD - 0.67 V), which weakens the read, at ss, 1.08 V, -40 C.
 
 A read is a weak write. With the word-line at VRD, MA lifts a stored zero against MD exactly as it lifts it to a one in a write with the word-line at VSS, and once MA's current beats what MD can sink at saturation, ST runs to the bit-line and the zero is lost. So the two contests share one ratio of MA to MD, and they bind at opposite corners: the read at sf, 1.08 V, 125 C, where MA is fast and MD slow, and the write at fs, 1.32 V, -40 C, where MD is fastest against MA. The bit-line signal at ss, in turn, depends on VDD - VRD almost alone, because the zero's bit-line stops falling where MA runs out of gate drive (section Read path on the extraction). Widening MD moves the read's flip point away from VRD and takes the write's room with it. Lengthening MA does a little better, since MA's current at the read level, near threshold, falls faster with length than its current with the word-line at VSS.
 
@@ -70,30 +70,71 @@ The signal target of 130 mV holds at the law at every corner, not at the high ed
 
 The word-line bench and the cell bench once disagreed on where a zero flips at sf (W5 in the design review table). The cell bench holds its bit-line at VDD through 2 kOhm, and the read current of about 20 uA pulls that bit-line some 40 mV down, which weakens MA by as much. The word-line bench holds its bit-lines with an ideal source. The lone cell with an ideal bit-line flips 20 mV under VDD - 0.65 V, where ``wordline`` flipped it, so the driver's transient was not the cause. Both benches are kept as they are: the ideal source is the harder case, and the read disturb rows of both hold at the law and at the low edge.
 
-VREF sits midway between the lowest one and the highest zero at the latch decision. With VRD 50 mV lower the zeros fall further, and VDD - 0.1 V left the one's margin at 22.9 mV at ff against 71.9 mV for the zero at ss, and a first read after a wake at ff read six ones as zeros (``wake``), its reference sampled above VREF while the line recovered from the wake. VREF at VDD - 0.12 V leaves at least 46.0 mV for a one (ff) and 59.6 mV for a zero (ss), 49.7 mV at the high edge (``read``, CI run J).
+VREF sits midway between the lowest one and the highest zero at the latch decision. With VRD 50 mV lower the zeros fall further, and VDD - 0.1 V left the one's margin at 22.9 mV at ff against 71.9 mV for the zero at ss, and a first read after a wake at ff read six ones as zeros (``wake``), its reference sampled above VREF while the line recovered from the wake. VREF at VDD - 0.12 V left at least 46.0 mV for a one (ff) and 59.6 mV for a zero (ss), 49.7 mV at the high edge (``read``, CI run J). Once the reference path stopped kicking the VREF line, the law moved to VDD - 0.11 V, and VREF has a window of its own (section Reference path).
 
 Sense amplifier
 ---------------
 
 Each amplifier samples VREF onto its own reference node during precharge. The StrongARM input pair (10/0.15 um, 1.5 um2 of gate) kicks both inputs down by about 290 mV at the decision, so the two inputs must carry the same capacitance, or the kick leaves a bias. The residue is about 2.9 mV per percent of mismatch: the first cut's 4 x 4 um MIM against a real column left -16.7, -6.1 and -32.8 mV at tt, ss and ff (``sa`` on copies with the old MIM).
 
-REF therefore carries the column's own devices: sixteen copies of the access device with their gates at VDD, the write driver's pull-down held off, and the reference switch, which copies the precharge device. Their far terminals float, as the storage nodes and the driver's inner node do. A MIM stands for the bit-line wire and for the write driver's pull-up. For the wire alone it was 2.75 x 2.75 um (11.8 fF), sized from ``column`` on the extracted core, where the edge column came out about 2 fF heavier than REF with a 9 fF MIM, and the inner columns carry 1 to 1.4 fF more wire than the edge ones when their neighbours stand still. When every amplifier kicks together the neighbours move together, and the inner and edge columns look alike. A copy of the 6 um pull-up of section Write driver added 3.6 fF to REF at tt, ss and ff alike, but its junction sat 100 mV under its well in sleep and leaked into the VREF pin, so the MIM carries that capacitance instead and is now 3.15 x 3.15 um.
+REF therefore carries the column's own devices: sixteen copies of the access device with their gates at VDD, the write driver's pull-down held off, and the reference switch, half the precharge device (subsection Reference path). Their far terminals float, as the storage nodes and the driver's inner node do. A MIM stands for the bit-line wire and for the write driver's pull-up. For the wire alone it was 2.75 x 2.75 um (11.8 fF), sized from ``column`` on the extracted core, where the edge column came out about 2 fF heavier than REF with a 9 fF MIM, and the inner columns carry 1 to 1.4 fF more wire than the edge ones when their neighbours stand still. When every amplifier kicks together the neighbours move together, and the inner and edge columns look alike. A copy of the 6 um pull-up of section Write driver added 3.6 fF to REF at tt, ss and ff alike, but its junction sat 100 mV under its well in sleep and leaked into the VREF pin, so the MIM carries that capacitance instead. It is now 3.2 x 3.2 um, 0.05 um more than before the switch was halved.
 
 ======  ================  =================  ============
 Corner  Column (fF)       REF (fF)           Difference
 ======  ================  =================  ============
-tt      42.79             42.64              -0.4 %
-ss      42.89             44.10              +2.8 %
-ff      42.89             41.28              -3.7 %
-fs      42.80             42.67              -0.3 %
-sf      43.41             42.99              -1.0 %
+tt      42.81             42.73              -0.2 %
+ss      42.88             44.20              +3.1 %
+ff      42.93             41.34              -3.7 %
+fs      42.80             42.73              -0.1 %
+sf      43.42             43.08              -0.8 %
 ======  ================  =================  ============
 
-These are from ``column`` on the extracted core (column 15, an edge column, with its amplifier and write driver), by a known charge into each floating node, in CI run J. Before the write driver and the cell changed, CI run of commit ac680fb gave 40.58 against 40.72 fF at tt, +2.8 % at ss and -0.7 % at ff. The MIM follows the passives' corner and the devices it replaced did not, so REF is now lighter at ff and heavier at ss than before. In ``sa``, whose column is sixteen real cells, a precharge, a disabled write driver and 12 fF of wire, the kick residue at the decision is -1.3 mV at tt.
+These are from ``column`` on the extracted core (column 15, an edge column, with its amplifier and write driver), by a known charge into each floating node, in CI run M. Before the write driver and the cell changed, CI run of commit ac680fb gave 40.58 against 40.72 fF at tt, +2.8 % at ss and -0.7 % at ff. The MIM follows the passives' corner and the devices it replaced did not, so REF is now lighter at ff and heavier at ss than before. In ``sa``, whose column is sixteen real cells, a precharge, a disabled write driver and 12 fF of wire, the kick residue at the decision is -1.3 mV at tt.
 
 The offset is found by bisection in ``sa_offset``: seven halvings of a 80 mV window with ``alterparam`` and ``reset`` in one mismatch sample, then a check of either end that the search ran into. With the first sizes its sigma over 50 samples was 8.63 mV at ff, over the 8 mV budget, because at ff the latch NMOS's mismatch reaches the input undivided. The latch NMOS went from 2.0/0.4 to 3.0/0.4 um, the tail from 0.6/0.13 to 0.6/0.2 um, and the set and clear inverters to twice minimum to keep SAE to DOUT at 0.788 ns at ss. The sigma is now 5.32, 4.74 and 7.30 mV at tt, ss and ff (50 samples each, row sense_offset, in the CI run of commit ac680fb).
 
-For the sleep mode the StrongARM latch and its reset moved to VDD, the tail got a 2 um cut on ISO_B, and the output stage became a NOR with ISO (section Retention sleep). The sigma is 5.72, 5.00 and 7.29 mV at tt, ss and ff after the change (CI run of commit e2c7d7b), against 5.32, 4.74 and 7.30 mV before. The cut is now a thick 4 um NMOS (section Failures met), and the sigma is 5.43, 4.89 and 6.54 mV at tt, ss and ff in CI run J, with the column 2 fF heavier.
+For the sleep mode the StrongARM latch and its reset moved to VDD, the tail got a 2 um cut on ISO_B, and the output stage became a NOR with ISO (section Retention sleep). The sigma is 5.72, 5.00 and 7.29 mV at tt, ss and ff after the change (CI run of commit e2c7d7b), against 5.32, 4.74 and 7.30 mV before. The cut is now a thick 4 um NMOS (section Failures met), and the sigma was 5.43, 4.89 and 6.54 mV at tt, ss and ff in CI run J, with the column 2 fF heavier. With the reference path of the next subsection the offset is taken at all five corners:
+
+======  ===========  ==========================================================
+Corner  Sigma (mV)   Run
+======  ===========  ==========================================================
+tt      5.03         CI run M
+ss      4.79         ``signoff sim signoff/sram.toml sa_offset --corner ss``
+ff      5.69         ``--corner ff``
+fs      4.95         ``--corner fs``
+sf      5.13         ``--corner sf``
+======  ===========  ==========================================================
+
+Each is over 50 samples on the schematic amplifier with a real column, on the tree of commit 2a1ec95. CI run M took the row at tt alone, since a row with samples and no list of corners runs at the typical corner only, and the row now lists all five. The offset fell at ff from 6.54 to 5.69 mV with the smaller switch and the cut on REF's sampling path.
+
+Reference path
+~~~~~~~~~~~~~~
+
+Each amplifier samples VREF onto REF while PCH_B is low, and REF floats from PCH_B's rise, as the bit-line does. In the first design the 16 reference switches released their charge on the VREF line, which has only the pin's 2 kOhm behind it. The line jumped 171 mV at ff and 141 mV at ss, and REF was sampled 36.7 mV above VREF's law at ff and 20.8 mV at ss, while the bit-lines stepped 13.0 and 12.5 mV (``read`` with VRD at the low edge of its window, run before the change on its commit). REF thus sat 16 mV nearer the one at ff than at ss, which no single law of VREF can centre, and at ff a one stood only 14.4 mV above REF just before SAE (G1 in the design review table).
+
+Each switch now reaches VREF through a thick cut of its own (a 4/0.45 um PMOS whose gate is SLP), and the switch is half the precharge device (0.5/0.13 um). The cut's resistance, about 7 kOhm at ss, -40 C, keeps most of the switches' charge on their own side of it, and the switch's far side becomes a small node that hands part of the charge back to REF. With the 1 um switch behind the cut REF still stepped 26.6 mV at ff. With 0.5 um it steps about as far as the bit-line at every corner (``read``, CI run M, VRD and VREF at their laws):
+
+======  =========  =========  =========  =========  =========  ===========  =============  =============
+Corner  Kick on    REF step   BL step    REF less   One's      REF less     One margin,    Zero margin,
+        VREF (mV)  (mV)       (mV)       law (mV)   fall (mV)  middle (mV)  before SAE /   before SAE /
+                                                                            decision (mV)  decision (mV)
+======  =========  =========  =========  =========  =========  ===========  =============  =============
+tt      24.8       11.2       13.5       13.3       66.1       56.4         43.7 / 53.9    140.7 / 103.9
+ss      19.6       9.0        12.1       11.0       55.0       17.3         54.5 / 54.3    73.3 / 60.3
+ff      28.8       14.0       12.4       15.9       77.3       111.8        27.6 / 55.2    232.1 / 169.1
+fs      20.7       9.5        12.2       11.7       56.5       28.0         53.1 / 57.5    93.6 / 71.2
+sf      21.7       10.6       11.1       12.3       64.3       89.4         41.0 / 61.7    205.5 / 141.5
+======  =========  =========  =========  =========  =========  ===========  =============  =============
+
+The kick is the VREF line's peak over the 1.5 ns after the release, and the steps are those of REF and BL over the same time. REF less law is REF 1.5 ns after the release against VREF's law. The one's fall runs from the word-line's edge to SAE. REF less middle is REF at SAE, averaged over the amplifiers, less the midpoint of the lowest one and the highest zero of the same read, the largest either way. The margins are the smallest over the six reads, just before SAE rises and where the winning latch node falls through VDD/2.
+
+Two other fixes were tried on scratch copies of the first read alone (the first 35 ns of ``read``, extracted core, at ff and ss) and not kept. A MIM of 1 pF on the VREF line without a cut brought the kick at ff from 171 to 16 mV but left REF 21.9 mV above the law, and 4 pF left it at 20.8 mV. That rest is the switch's own charge. It is larger than the precharge device's on the bit-line because the schematic's device carries the kit's pre-layout overlap, which the extracted core's device leaves to the extraction: a lone 1/0.13 um PMOS released onto 42 fF steps 19.0 mV with the schematic's default and 12.3 mV as the core's extraction gives it (ff, scratch deck). The MIM also slowed the line's recovery from each read's kickback, so that at ss REF started the second read 4.4 mV off VREF, and at a wake it would hold the charge that the reference nodes bring back. A cut between the switch and REF took the one's margin instead (section Failures met). When the amplifier is drawn, its switch becomes an extracted device too, and the two release steps are to be compared again then.
+
+In sleep REF sat at VREF, 110 to 120 mV under the wells of its 16 dummy access devices, whose junctions returned 0.46 nA per amplifier through the VREF pin at ss, 1.08 V, 125 C (an operating point of one amplifier, schematic), 7.5 nA in all. SLP now opens the cut, and REF floats up under the same junctions until they stop drawing. The VREF pin then returns 0.47 nA at ss, 1.08 V, 125 C, from the cuts' own junctions (``standby``, CI run M). The cut's gate is on SLP rather than ISO so that, at the wake, the 16 reference nodes have the 8 ns from SLP's fall to the first release to give their charge back through the pin, about 76 fC. ``wake`` starts every REF at VDD, where a long sleep leaves it, and REF is then at most 3.3 mV above the law just before the first release, at ss (CI run M). The 16 cut gates add about 70 fF to the SLP pin, which delays the wake at ss by about 0.17 ns (2.99 against 2.83 ns in ``wake`` on the header alone).
+
+VREF's law is VDD - 0.11 V. A fixed law must meet two limits at different corners. The one falls farthest at ff, 77 mV from the word-line's edge to SAE, because the charge it shares with its sagged storage node grows with VDD. The zero stays highest at ss, where the signal is smallest. With REF sampled alike at every corner, moving the law 10 mV up from VDD - 0.12 V balances the smallest one margin (53.9 mV at tt, 55.2 mV at ff) against the smallest zero margin (60.3 mV at ss), and both are above 36 mV, 4.5 times the offset row's 8 mV.
+
+VREF may sit anywhere within 20 mV of its law. Each edge of that window runs with the edge of VRD's window that weakens the same bit, at the corner where that bit is weakest: VREF 20 mV high with VRD 30 mV low at ff, 1.32 V, 125 C for a one, and VREF 20 mV low with VRD 30 mV high at ss, 1.08 V, -40 C for a zero. ``func`` and ``read`` give 0 errors at both, and the margins at the decision are 37.5 mV for the one and 39.0 mV for the zero (rows sense_margin_one_reference_high and sense_margin_zero_read_level_high, CI run M). Just before SAE they are 5.3 and 29.2 mV. At ff the one's margin at the decision is well above its margin just before SAE. REF is 3.7 % lighter than the column there (column table above), and the kickback moves the lighter node further, which we take to be the reason, though it was not run apart.
 
 Core layout
 -----------
@@ -235,38 +276,38 @@ Sleep current
 
 The rows take the periphery's and the switch's current on each background against the array's own current on the same background, and judge the worse background. A one background draws about half the array current of a zero background (704 against 1371 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so the one background sets both rows (subsection Against a one background alone). Until CI run J the rows took the array's mean over the two backgrounds instead.
 
-Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run J, extracted core, with the header of two sections). The periphery is the worse background's, and its share in this table is against the array's mean, as the rows then took it:
+Sleep current on the two backgrounds, with the idle current on a zero background beside it (``standby``, CI run M, extracted core). Each share is the periphery against the array on the same background:
 
-==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
-Corner          Idle, zero  Sleep, zero  Sleep, one  Array, mean  Periphery    Share       VDDP asleep
-                (nA)        (nA)         (nA)        (nA)         (nA)         (%)         (mV)
-==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
-tt, 27 C        43.8        14.3         9.15        5.45         6.43         118         65
-ss, -40 C       2.81        1.58         0.89        0.39         0.87         222         903
-ff, 125 C       7320        1507         838         1037         135.6        13.1        3.3
-fs, -40 C       11.0        4.01         2.81        0.75         2.71         362         696
-sf, 125 C       2081        494          389         390          52.2         13.4        6.2
-ss, 125 C       277         111.5        81.6        77.6         18.9         24.4        13.5
-==============  ==========  ===========  ==========  ===========  ===========  ==========  ===========
+==============  ==========  ===========  ===========  ==========  ==========  ==========  ==========  ===========
+Corner          Idle, zero  Sleep, zero  Array,       Sleep, one  Array, one  Periphery   Share,      VDDP asleep
+                (nA)        (nA)         zero (nA)    (nA)        (nA)        (nA)        one (%)     (mV)
+==============  ==========  ===========  ===========  ==========  ==========  ==========  ==========  ===========
+tt, 27 C        43.5        14.3         8.03         9.10        2.88        6.23        217         55
+ss, -40 C       2.78        1.60         0.73         0.92        0.052       0.87        1658        897
+ff, 125 C       7315        1482         1371         814         704         110.1       15.7        2.5
+fs, -40 C       10.8        3.99         1.35         2.79        0.147       2.64        1801        693
+sf, 125 C       2235        477          442          372         337         34.4        10.2        4.3
+ss, 125 C       276         102.0        92.6         72.2        62.7        9.45        15.1        9.1
+==============  ==========  ===========  ===========  ==========  ==========  ==========  ==========  ===========
 
-The cells of section Cell sizing leak less than the first ones when hot, so the array's mean at ff, 1.32 V, 125 C fell from 1263 to 1037 nA and at ss, 1.08 V, 125 C from 83.8 to 77.6 nA (CI run of commit e2c7d7b against CI run J). The periphery had to fall with it, which the thick tail cut of section Failures met did, and at ss, 1.08 V, 125 C it sits at 24.4 % against 25 %, where CI run of commit e2c7d7b gave 23.9 %.
+The one background is the worse at every corner. On a zero background the periphery is 8.1 % at ff, 1.32 V, 125 C and 10.2 % at ss, 1.08 V, 125 C. Cold, the currents are picoamperes and the rail has not fallen within the run; there the periphery draws more than the array, whose cells leak almost nothing.
 
-The shares against the plan's allocation, as a percentage of the array's mean, on a zero background (CI run J):
+The shares against the plan's allocation, as a percentage of the array on a one background (CI run M):
 
 ==============  =========  ==============  ===========  ==========  =========
 Corner          Switch     Pull-down       Buffers      VRD and     The rest
                 (5 %)      stacks (10 %)   (3 %)        VREF (5 %)  (2 %)
 ==============  =========  ==============  ===========  ==========  =========
-ff, 125 C       3.4        0.6             1.9          0           4.0
-ss, 125 C       7.2        0.6             1.6          0           11.1
+ff, 125 C       4.2        1.3             3.6          0           6.6
+ss, 125 C       6.8        0.8             2.2          0           5.1
 ==============  =========  ==============  ===========  ==========  =========
 
-The rest is over its allocation at both corners. A listing of every periphery device's current drawn from VDD at ss, 1.08 V, 125 C, on a copy of the deck, put most of it in the junctions of the reference nodes' dummy access devices, which stand in their wells on VDD as the column's access devices do and return about 7 nA through the VREF pin (7.5 nA in CI run J, with REF now 120 mV under VDD), then in the StrongARM's cut tail stack and in the word-line pull-ups, which feed their rows' leakage. The switch's share at ss, 1.08 V, 125 C is above its 5 %, and its row holds at ff only, as the plan sets it. Cold, the currents are picoamperes and the rail has not fallen within the run; there the periphery draws more than the array, whose cells leak almost nothing.
+The whole periphery is inside its 25 % at both corners, but three of its parts are over their allocation. The buffers on VDD are at 3.6 % at ff. The rest is 6.6 % at ff, mostly the StrongARM's cut tail stack and the word-line pull-ups, which feed their rows' leakage, and 5.1 % at ss. The switch is 6.8 % at ss, 1.08 V, 125 C and 5.1 % at sf, 1.08 V, 125 C, where its row does not apply: the plan holds the switch at ff, where its current is largest. The VREF pin now returns 0.47 nA in sleep at ss, 1.08 V, 125 C and 1.87 nA at ff, against 7.5 and 8.7 nA with REF held at VREF (section Reference path).
 
 Against a one background alone
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The plan states both budgets as shares of the array's own current on the same background, on a zero and on a one background each. Taken that way, the one background misses both (``standby``, CI run J, extracted core):
+Until CI run J the rows compared the periphery on the worse background with the array's mean over a zero and a one background. The plan states both budgets against the array on the same background, and taken that way the one background missed both (``standby``, CI run J, extracted core):
 
 ====================  ==========  ===========  ============  ===========
 Corner, background    Array (nA)  Periphery    Share (%)     Switch (%)
@@ -278,15 +319,7 @@ ss, 125 C, zero       92.6        18.9         20.4          7.2
 ss, 125 C, one        62.7        18.9         30.1          10.6
 ====================  ==========  ===========  ============  ===========
 
-The thick tail cut took about 41 nA off the periphery at ff, and the one background there went from 25.3 % to 19.1 %, but the switch is still over its 5 % there, and ss, 1.08 V, 125 C stays near 30 % without a change of the reference path in sleep. CI run of commit 43712c8 had given 25.3, 32.0 and 6.6 % for the same three figures.
-
-The rows now take each share against the same background's array. The switch meets its row since the header became one section of 360 um (4.2 % at ff, 1.32 V, 125 C, section Switch sizing). The periphery at ss, 1.08 V, 125 C does not yet, and signoff/pending lists the row sleep_periphery until the reference path is rebuilt. Three levers were measured outside CI before this revision, on a scratch copy of the tree that was not committed, to size what the reading would cost:
-
-- The StrongARM's tail stack (now built, with a 4 um cut). An operating point of one amplifier in sleep (schematic; BL at VDD, VREF at VDD - 0.1 V, PCH_B and SAE low, ISO high, VDDP at 3 mV) puts 3.12 nA through the lv cut of 2 um at ff, 1.32 V, 125 C, 50 nA over the 16 amplifiers, the largest part of the rest there. A thick NMOS cut of 6 um passes 0.22 nA, and the amplifier then draws 1.50 nA instead of 4.39 nA. At ss, 1.08 V, 125 C it saves 1.4 nA in all. It would add about 0.2 pF of gate to ISO_B, which must rise before the first access after a wake.
-- The reference nodes. In sleep REF sits at VREF, 100 mV below the wells of its 16 dummy access devices, and their junctions return 0.46 nA per amplifier through the VREF pin at ss, 1.08 V, 125 C (7.3 nA in all, over a third of the periphery there; 8.1 nA at ff). A thick PMOS of 2 um between the reference switch and VREF, off on ISO, with REF parked at VDD by a 0.3 um PMOS on ISO_B, brings the amplifier to 0.08 nA at ss, 1.08 V, 125 C. It adds some 14 kOhm at ss, -40 C to the reference's sampling path, and it leaves the switch's far side a node of a few fF, so more of the switch's charge would land on REF when PCH_B rises. A single cut at the pin instead leaves the line near VDD at the wake, to settle through the pin's 2 kOhm before the first read samples it. Both change the sampling that the read margin of revision B is to rebuild, so neither was built here.
-- The switch. One section of 400 um opened at once (instead of 240 um and then 320 um) woke in 2.88 ns at ss, 1.08 V, -40 C from a rail at ground (3.46 ns now) with a 3.7 mV dip, and dipped the pin 13.7 mV at ff, 1.32 V, 125 C (``wake``, schematic periphery). At ff, though, VDDP fell more than 30 mV below VDD for about 1.1 ns when ISO released the clamps, so the wake measure read 5.13 ns there. Its off-state current would be about 32 nA at ff, 1.32 V, 125 C by scaling, 4.6 % of the one background's array. The header is now one section of 360 um (section Switch sizing).
-
-The first and third together would bring the one background at ff, 1.32 V, 125 C to about 17 % and the switch to about 4.6 %, by adding the measured savings, not by a run of the macro. At ss, 1.08 V, 125 C the periphery would still be about 27 % of the one background's array without the second.
+Three levers were measured for it. The StrongARM's tail stack came first: an operating point of one amplifier in sleep (schematic, ff, 1.32 V, 125 C) put 3.12 nA through the thin cut of 2 um, 50 nA over the 16 amplifiers, and a thick cut of 4 um now holds it (section Failures met), which took about 41 nA off the periphery at ff. The reference nodes came second: their dummies' junctions returned 7.5 nA through the VREF pin at ss, 1.08 V, 125 C, over a third of the periphery there, and the cut of section Reference path removes it. The switch came last: one section of 360 um in place of two of 240 and 320 um (section Switch sizing). Together they bring the one background to 15.7 % at ff and 15.1 % at ss, 1.08 V, 125 C, and the switch to 4.2 % at ff (CI run M), against 19.1, 30.1 and 6.5 % in CI run J.
 
 Idle current
 ~~~~~~~~~~~~
@@ -328,7 +361,7 @@ Model of the read and retention
 
 A zero's bit-line is discharged by the cell's read current I(dV), which falls as the bit-line drops because MA's source follows it down. Between two points of the simulated table the current is exponential in the drop, so each step follows dV = s ln(1 + I t / (C s)). The read window is the 4 ns from WLE to SAE less the word-line's settling within 10 mV of VRD, and the zero starts from the charge that its own nodes take when the word-line opens. A one's bit-line loses the word-line's charge through MA (Q_wl / C), the charge it shares with the storage node, C_st (V_BL - V_ST) / (C + C_st) from the read bench's standby start of 0.48 VDD + 120 mV, and the column's leakage over the 6 ns float. The weak cell carries the read current less three sigmas, with sigma^2 the sum of the current's changes when each device's threshold moves by one sigma. The offset sigma is sqrt(2 sum (k_i sigma_i)^2) over the input pair and both latch pairs, where k_i is the offset that the amplifier shows with one device moved by three sigma. The sense margin is half the weak cell's signal less three offset sigmas, since the reference sits between the levels. The access time is the word-line's settling after its edge, the time until the weak cell reaches six offset sigmas, and the SAE to DOUT delay at three sigmas of input, from t = t_10 - tau ln(V / 10 mV).
 
-Mismatch samples cannot be drawn inside one command run, because its header carries the corner's models without mismatch. The sigmas therefore come from the threshold coefficients of the kit's MOS models (3.9 mV um for the lv NMOS, 2.2 for the lv PMOS, 7.0 for the hv NMOS) and the simulated sensitivities, so mobility and W/L mismatch are left out.
+Mismatch samples cannot be drawn inside one command run, because its header carries the corner's models without mismatch. The sigmas therefore come from the kit's mismatch parameters and the simulated sensitivities. The read current and the sense offset take the threshold coefficients alone (3.9 mV um for the lv NMOS, 2.2 for the lv PMOS, 7.0 for the hv NMOS), while the hold margin takes every term that the kit draws.
 
 ============================  ==========================================================  =====================
 Parameter                     Block run                                                   Netlist
@@ -338,7 +371,7 @@ Q_wl, zero's charge           drawn from a bit-line held at VDD
 C, I_leak, precharge step     ``model_column``: column 15 floating, 4 fC in 2 ns          extracted core
 settling and edge             ``model_wordline``: one driver on a row of cells            schematic
 offset referrals, delays      ``model_sa``: bisection, one device moved by three sigma    schematic
-hold balance                  ``model_hold``: forced-ST sweeps, each threshold +-1 sigma  schematic cell
+hold balance                  ``model_hold``: forced-ST sweeps, each kit term +-1 sigma     schematic cell
 ============================  ==========================================================  =====================
 
 The transistor read and the model agree within 4.6 % (model against extracted transistors, CI run J; the CI run of commit e2c7d7b, with the first cell and VRD = VDD - 0.65 V, gave at most 4.2 %):
@@ -357,7 +390,21 @@ The offset sigma from the model is 5.32, 4.88 and 6.37 mV at tt, ss and ff, agai
 
 The model's one falls 7 to 16 mV further than the extracted one and its zero 4 to 8 mV further, because the schematic cell draws about a quarter more charge when its word-line falls than the extracted cell does. Most of this cancels in the signal. The model's access time is the sense-limited time. The macro fires SAE at a fixed edge, so its access time is set by the sequencer (``read``, 4.12 to 4.22 ns).
 
-The hold margin's sigma from the equations is low against the 50-sample rows at fs (model against schematic samples, ``signoff sim signoff/sram.toml hold --corner fs --samples 50``): 12.3 against 16.4 mV at -40 C, 12.4 against 15.3 mV at 125 C, and 9.95 against 15.2 mV at -40 C and 1.32 V. Mean less three sigma is 156.5 against 145.8 mV, 481.3 against 471.5 mV and 171.5 against 156.9 mV. The model leaves out the mobility and W/L mismatch, which we expect to move MN's trip point most at its 0.15 x 0.13 um size, though that was not simulated apart. These figures are of the first cell and were not rerun on the present one.
+The hold bench's samples draw each device's threshold (delvto), mobility factor (factuo), width and length from the kit's mismatch models, and ``model_hold`` moves each of these 16 terms by plus and minus one sigma in turn. The margin's sigma is the root sum of squares of the changes. Cold, the largest term after the thresholds is the width of MN, which is drawn at the minimum of 0.15 um. At fs, 1.08 V, -40 C it gives 4.9 mV of the one's 12.5 mV, against 11.3 mV from the thresholds alone, and factuo adds no more than 1.2 % at any point. The hold bench takes its one and its zero from two cells, so the model bench prints hold_mean_mv and hold_sigma_mv for the lower of two independent margins, and these are the figures to compare with the rows. The retention yield keeps the correlation between one cell's two states.
+
+======  =====  =======  ==========  ==========  =======  ===========  =======
+Corner  T (C)  VDD (V)  Model (mV)  50 samples  Error    500 samples  Error
+======  =====  =======  ==========  ==========  =======  ===========  =======
+fs      -40    1.08     12.51       15.30       -18.2 %  12.93        -3.2 %
+fs      125    1.08     14.43       15.29       -5.6 %   14.71        -1.9 %
+fs      -40    1.32     12.34       14.92       -17.3 %  12.83        -3.8 %
+tt      -40    1.32     13.07       15.88       -17.7 %  13.47        -3.0 %
+ss      -40    1.32     11.91       14.34       -16.9 %  12.37        -3.7 %
+======  =====  =======  ==========  ==========  =======  ===========  =======
+
+The model column comes from the model (figure hold_sigma_mv of ``signoff sim signoff/sram.toml model --corner fs``, and of the same command with ``--at temp=125``, with ``--at vdd=1.32``, and at tt and ss with ``--at temp=-40 --at vdd=1.32``). The sample columns are schematic cell samples of ``hold`` (figure margin_mv). The 50-sample column comes from ``signoff sim signoff/sram.toml hold --corner fs``, ``--corner tt`` and ``--corner ss`` (rows hold_margin_mismatch and hold_mismatch_high_supply), the 500-sample column from the same command with ``--samples 500``. All were run on the tree of commit 1b46a8c, not in CI.
+
+Cold, the model is 17 to 18 % below the 50-sample rows, against the 10 % we aimed at, and within 4 % of 500 samples, so signoff/pending lists it (``model-hold-sigma``). The rows draw the same 50 seeds at every corner and temperature, and these draws happen to spread a cold one's margin wider than the kit's sigmas do. Of the ten blocks of 50 in the 500-sample run at fs, 1.08 V, -40 C, the rows' block is the widest (15.3 mV, the others 10.6 to 14.6 mV). We put each sample's own draws, printed by copies of the rows' sample decks, into the model's changes. The model then finds each sample's trip point within 0.8 mV rms and its one level within 0.9 mV rms, and its sigma over the rows' 50 samples comes within 3.3 % at every point of the table. A sigma from 50 samples has a standard error of about 10 %, so the rows' mean less three sigma is 6 to 7 mV conservative when cold.
 
 Retention yield is simulated at -40, -30, -20, -10, 0, 15, 27, 50, 85 and 125 C and interpolated (PCHIP) on a 5 C grid in between. The yield table is in the datasheet.
 
@@ -425,6 +472,8 @@ the same with ``xtrtol=7``                             687        89.53 mV, 10.9
 The figures are the bit-line signal, the one and zero margins, the access time and the read energy. The ss pair ran before the bit-line shield and the new word-line driver. No figure moved by more than 0.2 mV, 7 ps or 0.004 pJ, under a tenth of its margin. The CPU times were taken with other runs on the machine and vary by about a third with its load. On the final design ``func`` took 701 s at tt and 685 s at ss, and ``read`` 686 to 699 s.
 
 The sleep mode added three benches on the whole macro. In the CI run of commit e2c7d7b, with eight runs at a time on eight cores, each corner's ``sleep`` took 356 to 389 s of wall time, each ``wake`` run 73 to 101 s, and each ``standby`` run 289 to 344 s, against 452 to 489 s for ``func``. ``sleep`` stops its clock for 5 us of the sleep and lets the step grow to 10 ns there, and ``standby`` spends most of its time on the operating points that start its two runs.
+
+With the windows of VRD and VREF and the offset at five corners, CI run M took 2673 s of wall time and 18666 s of CPU, over the 40 minutes we aim at, against 2233 s and 15644 s in the CI run of commit dd1db76. Each ``func`` and ``read`` run took 488 to 537 s of wall time there, with eight at a time on eight cores, and each uses nearly two cores, since the cosimulated sequencer's Icarus process runs beside ngspice (a ``read`` alone at tt took 364 s of wall time and 656 s of CPU). The edge of VREF's window at ff added one run of each. A print step of 200 ps saved 3 % on ``read`` and 5 % on ``func`` and was not taken, and a sleep of 200 us in ``standby`` in place of 400 us saved 6 %, since the two operating points take most of that bench. Two runs were the same twice over: ``standby`` at ff and sf ran once for the lone-core row and again for the rows held at 125 C, which are those corners' own temperature. Those rows are now split, so that ff and sf run once, and the write-zero rows no longer write out the temperature and supply that fs and ss already have, which shares 50 cell samples at ss with the read-current row.
 
 A deck of a ``signoff sim`` run can be rerun alone in a copy of its run folder (``run.sp`` and ``cells.spice``), with the kit's ``.spiceinit`` beside it and ``PDK=ihp-sg13g2`` in the environment. The kit's ``.spiceinit`` loads its OSDI models through ``$PDK``, so a shell whose ``PDK`` names another kit runs the deck without them and ngspice stops on the first MOS model.
 
@@ -529,3 +578,18 @@ DOUT still high one period after ISO rose at ss, -40 C
 
 First read after a wake at ff read six ones as zeros
     Cause: with VRD at VDD - 0.70 V and VREF at VDD - 0.1 V, the one's margin at ff fell to 22.9 mV in ``read``, and after a wake, whose reference is sampled while the VREF line recovers, ``wake`` read six ones of word 14 as zeros at every start level. No row held that bench's errors. Fix: VREF at VDD - 0.12 V, midway between the levels again (section Read level and its window), and the row wake_errors at every corner and start level.
+
+Reference sampled on a kicked VREF line
+    Cause: the 16 reference switches released their charge on the VREF line, which has only the pin's 2 kOhm behind it. The line jumped 171 mV at ff and 141 mV at ss, REF was sampled 36.7 mV above VREF's law at ff and 20.8 mV at ss, and at ff with VRD at the low edge of its window a one stood only 14.4 mV above REF just before SAE (``read``, before the change). Fix: a thick cut between each switch and VREF, and the switch halved to 0.5 um, so that REF steps about as far as the bit-line at every corner; VREF's law moved to VDD - 0.11 V (section Reference path).
+
+Reference nodes drew through the VREF pin in sleep
+    Cause: REF stayed at VREF in sleep, 110 to 120 mV under the wells of its sixteen dummy access devices, whose junctions returned 7.5 nA through the VREF pin at ss, 1.08 V, 125 C, and the periphery was 30.1 % of a one background's array there. Fix: the same cut opens on SLP, and REF floats up until the junctions stop drawing. The periphery is now 15.1 % there (section Reference path).
+
+A cut on REF's side of the switch took the one's margin
+    Cause: a first try put the cut between the switch and REF. Awake the cut is on, and its channel's capacitance joined REF, so REF no longer matched the column and the kickback left the one's margin at the decision at 3.3 mV at ff (first read alone, on a scratch copy). Fix: the cut sits on VREF's side of the switch, where it carries no charge while SAE is high.
+
+Supply switch over its share on a one background
+    Cause: once each share was taken against the array on the same background, the 560 um header in two sections leaked 6.5 % of a one background's array at ff, 1.32 V, 125 C. Fix: one section of 360 um, opened at once, 4.2 % (section Switch sizing).
+
+Sleep bench read the first access's drop as a rail still waking
+    Cause: the bench looked for VDDP's last entry into the band 30 mV under the pin up to the first access's precharge release. With the 360 um header a cold sleep at ss never takes VDDP out of the band, but the access's own first edge, two nanoseconds before the release, drew VDDP 30.04 mV under the pin at the release, and the bench printed no figures. Fix: the band is tested up to the access's first edge, in ``sleep`` and in ``wake``.

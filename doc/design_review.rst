@@ -177,7 +177,7 @@ The retention sleep mode was reviewed before design work against the specificati
      - medium
      - The sleep current adds up past the allowance even with B2 and B3 fixed: the word-line write pull-downs, the bit-line pull-downs, the SLP buffer and the switch.
      - The 25 % is allocated share by share; the pull-downs sit behind always-on off devices, thick where speed allows; the buffers' devices that are off in sleep are thick or long.
-     - ``standby`` prints each share against the allocation at every corner (rows sleep_periphery and sleep_switch at ff, 1.32 V, 125 C, the first also at ss, 1.08 V, 125 C).
+     - ``standby`` prints each share against the allocation at every corner (rows sleep_periphery and sleep_switch at ff, 1.32 V, 125 C, and sleep_periphery_ss_hot at ss, 1.08 V, 125 C).
    * - B6
      - medium
      - With an ideal supply the VDD dip during the wake is zero whatever the switch does.
@@ -217,7 +217,7 @@ The landed sleep mode was read with its netlists, benches and notes, its sleep, 
      - high
      - The sleep rows take the periphery against the array's mean over a zero and a one background. On a one background alone the periphery is 25.3 % of the array at ff, 1.32 V, 125 C and 32.0 % at ss, 1.08 V, 125 C, and the switch 6.6 % at ff.
      - Each share is taken against the array on the same background, and the worse background is judged. The reference nodes are cut from VREF in sleep, and the header is one section of 360 um (design notes, sections Switch sizing and Reference path).
-     - Rows sleep_periphery (ff and ss, 125 C) and sleep_switch (ff), on the worse background against the same background's array; ``standby`` prints every share on each background at every corner.
+     - Rows sleep_periphery (ff), sleep_periphery_ss_hot (ss, 125 C) and sleep_switch (ff), on the worse background against the same background's array; ``standby`` prints every share on each background at every corner.
    * - W2
      - high
      - The one margin at ff is 3.4 sigma of the sense offset, and the offset is known only at tt, ss and ff, so the margin in sigmas is unknown at fs and sf.
