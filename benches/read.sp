@@ -100,6 +100,9 @@ foreach read 1 2 3 4 5 6
   end
 end
 let tn1 = ts1 + 8e-9
+let tn2 = ts2 + 8e-9
+let tn4 = ts4 + 8e-9
+let tn5 = ts5 + 8e-9
 
 * precharge release of each read, 6 ns before SAE, and the kick that the reference switches give
 * the VREF line there
@@ -121,9 +124,6 @@ foreach read 1 2 3 4 5 6
     end
   end
 end
-let tn2 = ts2 + 8e-9
-let tn4 = ts4 + 8e-9
-let tn5 = ts5 + 8e-9
 
 * per column: bit-line signal, margins at the latch decision, access time, lowest stored one
 let signal = 10

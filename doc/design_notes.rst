@@ -110,7 +110,7 @@ Each is over 50 samples on the schematic amplifier with a real column, on the tr
 Reference path
 ~~~~~~~~~~~~~~
 
-Each amplifier samples VREF onto REF while PCH_B is low, and REF floats from PCH_B's rise, as the bit-line does. In the first design the 16 reference switches released their charge on the VREF line, which has only the pin's 2 kOhm behind it. The line jumped 171 mV at ff and 141 mV at ss, and REF was sampled 36.7 mV above VREF's law at ff and 20.8 mV at ss, while the bit-lines stepped 13.0 and 12.5 mV (``read`` with VRD at the low edge of its window, run before the change on its commit). REF thus sat 16 mV nearer the one at ff than at ss, which no single law of VREF can centre, and at ff a one stood only 14.4 mV above REF just before SAE (G1 in the design review table).
+Each amplifier samples VREF onto REF while PCH_B is low, and REF floats from PCH_B's rise, as the bit-line does. In the first design the 16 reference switches released their charge on the VREF line, which has only the pin's 2 kOhm behind it. The line jumped 171 mV at ff and 141 mV at ss, and REF was sampled 36.7 mV above VREF's law at ff and 20.8 mV at ss, while the bit-lines stepped 13.0 and 12.5 mV (``read`` with its new figures and VRD at the low edge of its window, on the circuits of commit dd1db76). REF thus sat 16 mV nearer the one at ff than at ss, which no single law of VREF can centre, and at ff a one stood only 14.4 mV above REF just before SAE (G1 in the design review table).
 
 Each switch now reaches VREF through a thick cut of its own (a 4/0.45 um PMOS whose gate is SLP), and the switch is half the precharge device (0.5/0.13 um). The cut's resistance, about 7 kOhm at ss, -40 C, keeps most of the switches' charge on their own side of it, and the switch's far side becomes a small node that hands part of the charge back to REF. With the 1 um switch behind the cut REF still stepped 26.6 mV at ff. With 0.5 um it steps about as far as the bit-line at every corner (``read``, CI run M, VRD and VREF at their laws):
 
@@ -580,7 +580,7 @@ First read after a wake at ff read six ones as zeros
     Cause: with VRD at VDD - 0.70 V and VREF at VDD - 0.1 V, the one's margin at ff fell to 22.9 mV in ``read``, and after a wake, whose reference is sampled while the VREF line recovers, ``wake`` read six ones of word 14 as zeros at every start level. No row held that bench's errors. Fix: VREF at VDD - 0.12 V, midway between the levels again (section Read level and its window), and the row wake_errors at every corner and start level.
 
 Reference sampled on a kicked VREF line
-    Cause: the 16 reference switches released their charge on the VREF line, which has only the pin's 2 kOhm behind it. The line jumped 171 mV at ff and 141 mV at ss, REF was sampled 36.7 mV above VREF's law at ff and 20.8 mV at ss, and at ff with VRD at the low edge of its window a one stood only 14.4 mV above REF just before SAE (``read``, before the change). Fix: a thick cut between each switch and VREF, and the switch halved to 0.5 um, so that REF steps about as far as the bit-line at every corner; VREF's law moved to VDD - 0.11 V (section Reference path).
+    Cause: the 16 reference switches released their charge on the VREF line, which has only the pin's 2 kOhm behind it. The line jumped 171 mV at ff and 141 mV at ss, REF was sampled 36.7 mV above VREF's law at ff and 20.8 mV at ss, and at ff with VRD at the low edge of its window a one stood only 14.4 mV above REF just before SAE (``read`` on the circuits of commit dd1db76). Fix: a thick cut between each switch and VREF, and the switch halved to 0.5 um, so that REF steps about as far as the bit-line at every corner; VREF's law moved to VDD - 0.11 V (section Reference path).
 
 Reference nodes drew through the VREF pin in sleep
     Cause: REF stayed at VREF in sleep, 110 to 120 mV under the wells of its sixteen dummy access devices, whose junctions returned 7.5 nA through the VREF pin at ss, 1.08 V, 125 C, and the periphery was 30.1 % of a one background's array there. Fix: the same cut opens on SLP, and REF floats up until the junctions stop drawing. The periphery is now 15.1 % there (section Reference path).

@@ -5,14 +5,14 @@
 * reference sample, always on
 * REF, its switch and its dummies stay on VDD, as the bit-line does.
 * Half the precharge device, because the cut below makes the switch's far side a small node that
-* returns part of its charge: REF then steps as far as the bit-line when PCH_B rises, 13.0 against
-* 13.0 mV at ff and 7.7 against 12.1 mV at ss. With 1 um REF stepped 26.6 mV at ff.
+* returns part of its charge: REF then steps about as far as the bit-line when PCH_B rises, 14.0
+* against 12.4 mV at ff and 9.0 against 12.1 mV at ss. With 1 um REF stepped 26.6 mV at ff.
 Xref_switch REF PCH_B REF_IN VDD sg13_lv_pmos w=0.5u l=0.13u
 
 * cut from VREF in sleep
 * Asleep, the dummies' junctions would return 0.46 nA per amplifier through the VREF pin at ss,
 * 1.08 V, 125 C, so SLP opens the path and REF floats up to VDD. Awake, the cut's 7 kOhm at ss, -40 C
-* keeps the 16 switches' release charge off the shared line, whose kick fell from 171 to 42 mV at ff.
+* keeps the 16 switches' release charge off the shared line, whose kick fell from 171 to 29 mV at ff.
 Xref_cut REF_IN SLP VREF VDD sg13_hv_pmos w=4.0u l=0.45u
 
 * column dummy
