@@ -356,6 +356,7 @@ CI run G      ``.ci/run`` on a fresh clone of commit 1ce88d4 (documents and the 
 CI run H      ``.ci/run`` on a fresh clone of commit 65eb752 with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 1922 s of wall time with no other work on the machine; the wake bench starts the VRD line at ground
 CI run J      ``.ci/run`` on a fresh clone of commit c43ed0b with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2142 s of wall time with no other work on the machine; the cell, write driver and read level of the read-level window
 CI run M      ``.ci/run`` on a fresh clone of commit 2a1ec95 with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2673 s of wall time with no other work on the machine; the reference path cut in sleep, VREF's window, and the supply switch of one section
+CI run N      ``.ci/run`` on a fresh clone of commit c31b3be with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2554 s of wall time with no other work on the machine; the offset row at all five corners
 run S         ``signoff sim signoff/sram.toml sa_offset --corner C --samples 50`` at ss, ff, fs and sf, 2026-12-26, on a working tree whose sense amplifier, offset bench and levels are those of commit 2a1ec95
 make plots    ``make plots`` on the tree of commit 2a1ec95, 2026-12-26: the circuits, benches and model of CI run M
 ============  ===================================================================================

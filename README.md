@@ -110,7 +110,7 @@ The read bench also prints REF's and BL's steps at the precharge release, the on
 
 The model's hold-margin sigma, with every mismatch term of the kit, is 17 to 18 % below the 50-sample rows when cold and within 4 % of 500-sample runs; `signoff/pending` lists it against the 10 % we aimed at (design notes, section Model of the read and retention).
 
-The whole of `.ci/run` in run M took 2673 s of wall time on 8 cores and 18666 s of CPU (309 min 24 s user and 102 s system, summed over every process that it waited for), with no other work on the machine. That is over the 40 minutes we aim at. The edges of VREF's window added a `func` and a `read` run at ff, each about 500 s of one run's time. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable, a sleep entered while an access is under way, and a missing substrate tie) were each caught in that run.
+The whole of `.ci/run` in run M took 2673 s of wall time on 8 cores and 18666 s of CPU (309 min 24 s user and 102 s system, summed over every process that it waited for), with no other work on the machine. That is over the 40 minutes we aim at. The edges of VREF's window added a `func` and a `read` run at ff, each about 500 s of one run's time. CI run N, on commit c31b3be with the duplicate runs removed and the offset at all five corners, took 2554 s and 17448 s of CPU, still over, so `signoff/pending` lists it (`ci-time`). Run N gave the same figure in every row as run M, and the offset sigmas of run S. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable, a sleep entered while an access is under way, and a missing substrate tie) were each caught in that run.
 
 `signoff run --release` last ran on commit 0e9497d, before the sleep mode, and has not been run since.
 
