@@ -207,7 +207,7 @@ Domain      Contents
 ==========  ==================================================================================================
 always on   sram_core; the word-line pull-up, which is also its park device, and the cuts of the word-line's
             write pull-down and read gate; the write driver's pull-up and the cut of its pull-down; the sense
-            amplifier's reference switch and dummies and its StrongARM latch with its reset and tail cut; the
+            amplifier's reference switch, its cut and dummies and its StrongARM latch with its reset and tail cut; the
             clamps; sram_sleep's buffers, the VRD cut and its dummy
 switched    decoder, control buffers, the logic of the word-line drivers, the write drivers' inverter and NAND, and the
             sense amplifiers' latch buffers, output latch and output stage
@@ -593,3 +593,6 @@ Supply switch over its share on a one background
 
 Sleep bench read the first access's drop as a rail still waking
     Cause: the bench looked for VDDP's last entry into the band 30 mV under the pin up to the first access's precharge release. With the 360 um header a cold sleep at ss never takes VDDP out of the band, but the access's own first edge, two nanoseconds before the release, drew VDDP 30.04 mV under the pin at the release, and the bench printed no figures. Fix: the band is tested up to the access's first edge, in ``sleep`` and in ``wake``.
+
+Offset row ran at the typical corner alone
+    Cause: when the offset row was widened to all five corners, its list of corners was deleted, and a row with samples and no list runs at the typical corner only, so CI run M took the offset at tt alone. Fix: the row lists all five corners, and CI run N took 50 samples at each (4.79 to 5.69 mV).
