@@ -20,7 +20,7 @@ Xwone BLH WLW VDD 0 sram_cell4t
 Xbare BLW WLW VDD 0 sram_cell4t
 RCLAMP xbare.stb 0 1
 
-* read of a zero: word-line at VRD for 4 ns, bit-line held at VDD
+* read of a zero: word-line at VRD for 4 ns, bit-line fed from VDD through 2 kOhm
 VRDS RDS 0 PWL(0 {vdd} 1n {vdd} 1.1n {vrd + vrd_shift} 5n {vrd + vrd_shift} 5.1n {vdd})
 RWLR RDS WLR 1.5k
 RBLR VDD BLR 2k

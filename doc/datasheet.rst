@@ -1,7 +1,7 @@
 nelta-cache 16 x 16 SRAM macro
 ==============================
 
-nelta-cache is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2, for the L1 data cache of a small embedded processor. Its cell has four transistors and no load. A stored one is held by the leakage of the cell's access PMOS against that of its hv NMOS driver, so the array draws less standby current than a 6T array of the same lv devices when hot. A read takes 4.5 ns from the word-line edge to valid data at the worst corner, and every bit is held from 1.08 to 1.32 V and from -40 to 125 C. In retention sleep the periphery is switched off and the macro draws 1.5 uA at ff, 1.32 V, 125 C, 1.37 uA of it in the array, against 7.3 uA idle.
+nelta-cache is a 256-bit static memory of 16 words of 16 bits on IHP SG13G2, for the L1 data cache of a small embedded processor. Its cell has four transistors and no load. A stored one is held by the leakage of the cell's access PMOS against that of its hv NMOS driver. At ff, 1.32 V, 125 C, where the specification sets the comparison, the cell leaks 56.6 % of a 6T cell of the same lv devices (schematic, CI run M). On typical and slow NMOS when hot, it leaks more than that 6T cell. A read takes 4.5 ns from the word-line edge to valid data at the worst corner, and every bit is held from 1.08 to 1.32 V and from -40 to 125 C. In retention sleep the periphery is switched off and the macro draws 1.5 uA at ff, 1.32 V, 125 C, 1.37 uA of it in the array, against 7.3 uA idle.
 
 The macro contains the 16 x 16 array with its precharge row (sram_core, drawn), a 4-to-16 NAND decoder, a three-level word-line driver per row, an inverter write driver and a StrongARM sense amplifier per column, buffers on every control input, and a sleep block (sram_sleep) with the periphery's supply switch, its isolation buffers and the cut on VRD. A synthesised sequencer runs each access in eight cycles of a 500 MHz clock.
 
@@ -64,7 +64,8 @@ Sense margin of a zero at the decision (mV)           156.2           39.0      
 Word-line settling to VRD (ns)                        0.64            0.92                            at most 1        schematic
 Read disturb through the driver, bit-lines held at    184.0           527.5                           at least 100     schematic
 VDD (mV)
-Read disturb, every one of 50 samples (mV)            322.7                                           at least 100     schematic
+Read disturb, every one of 50 samples, bit-line fed   322.7                                           at least 100     schematic
+from VDD through 2 kOhm (mV)
 Read current, mean - 3 sigma, 50 samples (uA)                         7.85                            at least 1.7     schematic
 Wake from VDDP at ground: lost cells, wrong bits      0, 0                                            0                extracted
 ====================================================  ==============  ==============  ==============  ===============  =========
@@ -200,19 +201,19 @@ Read disturb, every one of 50 samples               367.9 mV (sf)       at least
 Read disturb through the driver's release           303.4 mV (sf)       at least 100 mV   schematic
 ==================================================  ==================  ================  =========
 
-The write room is the highest level of the word-line at which a one is still written into a zero through the write driver, which is hardest at fs, 1.32 V, -40 C. The read disturb holds with the bit-line at VDD throughout the read, which is harder than any read of the macro, whose bit-line falls as a zero is read.
+The write room is the highest level of the word-line at which a one is still written into a zero through the write driver, which is hardest at fs, 1.32 V, -40 C. The 50-sample disturb rows feed the bit-line from VDD through 2 kOhm, which the read current pulls some tens of millivolts below VDD. With the bit-line held at VDD, zeros under mismatch are lost at VRD's low edge at sf, 1.08 V, 125 C. In the macro a zero is kept there because its bit-line floats and falls as it is read, so a column multiplexer or any other circuit that holds a bit-line at VDD through a read would need the disturb run again. The driver's release row holds the bit-lines at VDD by an ideal source, on the nominal cell.
 
 Retention
 ~~~~~~~~~
 
-===================================================  =============  ====================  ===============  =========
-Figure                                               Worst          At                    Limit            Netlist
-===================================================  =============  ====================  ===============  =========
-Hold margin                                          154.5 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
-Hold margin, mean - 3 sigma, 50 samples              133.6 mV       fs, 1.08 V, -40 C     at least 60 mV   schematic
-Hold margin, mean - 3 sigma, 50 samples, 1.32 V      133.2 mV       ss, 1.32 V, -40 C     at least 60 mV   schematic
-A one under back-to-back zero writes to its column   134.1 mV       ss, 1.08 V, -40 C     at least 120 mV  schematic
-===================================================  =============  ====================  ===============  =========
+===================================================  =============  ========================  ===============  =========
+Figure                                               Value          At                        Limit            Netlist
+===================================================  =============  ========================  ===============  =========
+Hold margin                                          154.5 mV       ss, 1.08 V, -40 C         at least 120 mV  schematic
+Hold margin, mean - 3 sigma, 50 samples              133.6 mV       fs alone, 1.08 V, -40 C   at least 60 mV   schematic
+Hold margin, mean - 3 sigma, 50 samples, 1.32 V      133.2 mV       ss, 1.32 V, -40 C         at least 60 mV   schematic
+A one under back-to-back zero writes to its column   134.1 mV       ss, 1.08 V, -40 C         at least 120 mV  schematic
+===================================================  =============  ========================  ===============  =========
 
 The 1.32 V mismatch row runs at tt, ss and fs; it gives 184.2 mV at tt and 150.5 mV at fs. Each one is also held for 50 ms in a transient from its written level, which settled within 2.1 mV of the DC balance in every hold run of CI run C (design notes, section Failures met); CI run J was not read for that figure.
 
@@ -236,7 +237,7 @@ fs       0       448.5 (sim.)    23.5             below 1e-80           1
 fs       125     554.9 (sim.)    15.0             below 1e-100          1
 =======  ======  ==============  ===============  ====================  ===========================
 
-No bit is expected to lose its data at any corner or temperature. At ss, 1.08 V, -40 C about three macros in five have a bit whose margin falls below 120 mV under mismatch, while the specification's 120 mV limit applies to the nominal cell (154.5 mV there) and its 60 mV limit to the mean less three sigma (133.6 mV at fs). The model's hold sigma now takes the kit's width, length and mobility mismatch as well as the threshold. It is within 4 % of 500-sample runs and 17 to 18 % below the 50-sample rows when cold, whose 50 draws happen to spread wider (design notes, section Model of the read and retention).
+No bit is expected to lose its data at any corner or temperature. At ss, 1.08 V, -40 C about three macros in five have a bit whose margin falls below 120 mV under mismatch, while the specification's 120 mV limit applies to the nominal cell (154.5 mV there) and its 60 mV limit to the mean less three sigma. That row runs at fs alone and gives 133.6 mV there, while the model puts the mean less three sigma at 116 mV at ss, 1.08 V, -40 C, the lowest of the table. The model's hold sigma now takes the kit's width, length and mobility mismatch as well as the threshold. It is within 4 % of 500-sample runs and 17 to 18 % below the 50-sample rows when cold, whose 50 draws happen to spread wider (design notes, section Model of the read and retention).
 
 .. image:: plots/hold_margin.png
 
@@ -261,7 +262,7 @@ Idle macro, zero background                          43.5 nA      tt            
 Sleeping macro, zero background                      14.3 nA      tt                                extracted
 ===================================================  ===========  ===================  ===========  =========
 
-The cell leakage misses the stretch goal of 55 %. Most of the idle current is in the periphery, which the sleep mode switches off. The array's own current depends on the data: a one background draws 704 nA at ff, 1.32 V, 125 C against 1371 nA for zeros, while the periphery draws the same on both, so each share is taken against the array on the same background and the one background sets it. At tt the sleeping periphery, 6.2 nA, is larger than the array's 2.9 nA on a one background, and cold both are a few nanoamperes or less.
+The cell leakage misses the stretch goal of 55 %. Most of the idle current is in the periphery, which the sleep mode switches off. The array's own current depends on the data: a one background draws 704 nA at ff, 1.32 V, 125 C against 1371 nA for zeros, while the periphery draws the same on both, so each share is taken against the array on the same background and the one background sets it. At tt the sleeping periphery, 6.2 nA, is larger than the array's 2.9 nA on a one background.
 
 ======  ============  ============  ============  ============  ==========  ===========  ============
 Corner  Idle, zero    Sleep, zero   Sleep, one    Array, one    Periphery   Share, one   VDDP asleep
@@ -274,7 +275,7 @@ fs      10.8          3.99          2.79          0.147         2.64        1801
 sf      2235          477           372           337           34.4        10.2         4.3
 ======  ============  ============  ============  ============  ==========  ===========  ============
 
-The figures come from ``standby``: 10 us idle, then a sleep to 400 us, the currents averaged at the end of each phase. Cold, the switched rail falls far more slowly than the run, so VDDP is still high there and the sleep figures are those of the first few hundred microseconds.
+The figures come from ``standby``: 10 us idle, then a sleep to 400 us, the currents averaged at the end of each phase, with every cell started at its rails. The ss and fs figures are therefore those of cells written 400 us earlier. A one held cold settles within about 10 ms to its hold point, where both devices of its cell's inverter conduct, and a one background then draws far more than the table shows. Cold, the switched rail also falls far more slowly than the run, so VDDP is still high at its end. At tt and at the hot corners a one stays near VDD.
 
 Sleep and wake
 ~~~~~~~~~~~~~~

@@ -37,7 +37,7 @@ sf 1.08 V 125 C   0.590   0.284      19.3        400          490          336
 sf 1.32 V 125 C   0.700   0.314      19.7        595          619          380
 ================  ======  =========  ==========  ===========  ===========  ==========
 
-"MA alone" is the level that ST reaches through MA by the end of the write pulse with STB held at VSS. The read current is taken with the word-line at VRD (VDD - 0.70 V) and the bit-line at VDD, and the disturb margin is V_M less the peak ST of a zero during a 4 ns read. The hold margin is from the ``hold`` bench. The write room is the highest level of the word-line at which a one is still written into a zero through the write driver (``write_one``, section Write driver). Leakage at ff, 1.32 V, 125 C is 56.6 % of the 6T reference (``leak`` bench).
+"MA alone" is the level that ST reaches through MA by the end of the write pulse with STB held at VSS. The read current is taken with the word-line at VRD (VDD - 0.70 V) and the bit-line fed from VDD through 2 kOhm, and the disturb margin is V_M less the peak ST of a zero during a 4 ns read. The hold margin is from the ``hold`` bench. The write room is the highest level of the word-line at which a one is still written into a zero through the write driver (``write_one``, section Write driver). Leakage at ff, 1.32 V, 125 C is 56.6 % of the 6T reference (``leak`` bench).
 
 The first sizes were MA 1.2/0.2 um and MD 1.2/0.45 um, with VRD = VDD - 0.65 V. They were changed to give the read level a window (section Read level and its window). The conflict between cold retention and hot leakage closes with either: the smallest hold margin is now 154 mV (ss, 1.08 V, -40 C, 161 mV before) against 120 mV, and leakage is 56.6 % (68.9 % before) against 75 %. The stretch goal of 55 % is still missed, because MA must stay 1.2 um wide for the written zero under mismatch.
 
@@ -68,7 +68,7 @@ MA 1.2/0.28 um with MD 1.3/0.45 um was taken. 30 mV of window under a law of VDD
 
 The signal target of 130 mV holds at the law at every corner, not at the high edge, where ss gives 112.9 mV against the specification's 100 mV. A law 30 mV lower would put the low edge past the flip point, and a wider MD would take the write's room at fs, 1.32 V, -40 C.
 
-The word-line bench and the cell bench once disagreed on where a zero flips at sf (W5 in the design review table). The cell bench holds its bit-line at VDD through 2 kOhm, and the read current of about 20 uA pulls that bit-line some 40 mV down, which weakens MA by as much. The word-line bench holds its bit-lines with an ideal source. The lone cell with an ideal bit-line flips 20 mV under VDD - 0.65 V, where ``wordline`` flipped it, so the driver's transient was not the cause. Both benches are kept as they are: the ideal source is the harder case, and the read disturb rows of both hold at the law and at the low edge.
+The word-line bench and the cell bench once disagreed on where a zero flips at sf (W5 in the design review table). The cell bench holds its bit-line at VDD through 2 kOhm, and the read current of about 20 uA pulls that bit-line some 40 mV down, which weakens MA by as much. The word-line bench holds its bit-lines with an ideal source. The lone cell with an ideal bit-line flips 20 mV under VDD - 0.65 V, where ``wordline`` flipped it, so the driver's transient was not the cause. Both benches are kept as they are. The ideal source is the harder case, and the read disturb rows of both hold at the law and at the low edge, the word-line bench's on the nominal cell alone. With an ideal bit-line, zeros under mismatch are lost at the low edge at sf, 1.08 V, 125 C. The macro keeps them because its bit-line floats and falls as a zero is read.
 
 VREF sits midway between the lowest one and the highest zero at the latch decision. With VRD 50 mV lower the zeros fall further, and VDD - 0.1 V left the one's margin at 22.9 mV at ff against 71.9 mV for the zero at ss, and a first read after a wake at ff read six ones as zeros (``wake``), its reference sampled above VREF while the line recovered from the wake. VREF at VDD - 0.12 V left at least 46.0 mV for a one (ff) and 59.6 mV for a zero (ss), 49.7 mV at the high edge (``read``, CI run J). Once the reference path stopped kicking the VREF line, the law moved to VDD - 0.11 V, and VREF has a window of its own (section Reference path).
 
@@ -152,7 +152,7 @@ Read path on the extraction
 
 At ss on the extraction a one that has sat in standby loses about 48 mV before sense enable (about 27 mV of it to the storage node's own charge, the rest to its neighbours and the 15 zeros of its column), while a zero falls about 140 mV (first sizes, VRD = VDD - 0.65 V). The zero's fall is limited by the read level rather than by time, because MA's source falls with the bit-line and MA runs out of gate drive about 150 mV below VDD at ss, -40 C. So at ss the signal grows by about 8 mV for every 10 mV that VRD is lowered: ``read`` on the first sizes gave 102.6, 126.3, 142.0 and 165.3 mV at VDD - 0.65, 0.68, 0.70 and 0.73 V (``signoff sim signoff/sram.toml read --corner ss --at vrd_shift=...`` on a scratch copy). That is the lever that section Read level and its window spends.
 
-The read current row uses this arithmetic. The column was 40.7 fF at ss (``column``), the budget is 100 mV plus three sigmas of an 8 mV offset, and the window is 4 ns less the 1 ns that the word-line may take to settle (row wordline_read_settle). This needs 40.7 fF x 124 mV / 3 ns = 1.7 uA. With the stronger write pull-up the column is now about 42.9 fF, which would ask for 1.8 uA, and the row's 1.7 uA was kept, since ``cell`` gives 9.90 uA at mean minus three sigma over 50 samples at ss, and 7.85 uA at the high edge of VRD. That figure is taken with the bit-line held at VDD, so it overstates the current that flows while the bit-line falls, and the bit-line signal on the extraction stays the binding check.
+The read current row uses this arithmetic. The column was 40.7 fF at ss (``column``), the budget is 100 mV plus three sigmas of an 8 mV offset, and the window is 4 ns less the 1 ns that the word-line may take to settle (row wordline_read_settle). This needs 40.7 fF x 124 mV / 3 ns = 1.7 uA. With the stronger write pull-up the column is now about 42.9 fF, which would ask for 1.8 uA, and the row's 1.7 uA was kept, since ``cell`` gives 9.90 uA at mean minus three sigma over 50 samples at ss, and 7.85 uA at the high edge of VRD. That figure is taken with the bit-line fed from VDD through 2 kOhm and near VDD, so it overstates the current that flows while the bit-line falls, and the bit-line signal on the extraction stays the binding check.
 
 Word-line driver
 ----------------
@@ -272,7 +272,7 @@ The cut devices' gates still swing by VDD on ISO_B at every entry and wake, and 
 Sleep current
 ~~~~~~~~~~~~~
 
-``standby`` runs the macro on a zero and on a one background. Each run starts from an operating point of the idle macro with the cells held by ``.ic``, idles for 10 us and then sleeps to 400 us, ISO rising an edge before SLP. The idle current is the mean over 9 to 10 us and the sleep current the mean over 390 to 400 us; the windows 5 us and 100 us earlier show the drift. Hot, VDDP is down well inside the run. Cold, it would take far longer, so the cold sleep figures are those of a rail still near VDD, at picoamperes. The array's share comes from a lone core in the same state on its own supply. The shares of the periphery are device currents: the switch's drain current, the top drain current of every WL and BL pull-down stack, the PMOS source current of every stage of sram_sleep, and the current drawn from the VRD and VREF sources. A pin that returns current to its source passes on current drawn from VDD, so it counts as none there. The rest is what is left.
+``standby`` runs the macro on a zero and on a one background. Each run starts from an operating point of the idle macro with the cells held by ``.ic``, idles for 10 us and then sleeps to 400 us, ISO rising an edge before SLP. The idle current is the mean over 9 to 10 us and the sleep current the mean over 390 to 400 us; the windows 5 us and 100 us earlier show the drift. Hot, VDDP is down well inside the run. Cold, it would take far longer, so the cold sleep figures are those of a rail still near VDD. They are also those of cells written 400 us earlier. A one held cold settles within about 10 ms to its hold point, where both devices of its cell's inverter conduct, and a one background then draws far more than the tables of this section show. The array's share comes from a lone core in the same state on its own supply. The shares of the periphery are device currents: the switch's drain current, the top drain current of every WL and BL pull-down stack, the PMOS source current of every stage of sram_sleep, and the current drawn from the VRD and VREF sources. A pin that returns current to its source passes on current drawn from VDD, so it counts as none there. The rest is what is left.
 
 The rows take the periphery's and the switch's current on each background against the array's own current on the same background, and judge the worse background. A one background draws about half the array current of a zero background (704 against 1371 nA at ff, 1.32 V, 125 C), while the periphery draws the same on both, so the one background sets both rows (subsection Against a one background alone). Until CI run J the rows took the array's mean over the two backgrounds instead.
 
@@ -290,7 +290,7 @@ sf, 125 C       2235        477          442          372         337         34
 ss, 125 C       276         102.0        92.6         72.2        62.7        9.45        15.1        9.1
 ==============  ==========  ===========  ===========  ==========  ==========  ==========  ==========  ===========
 
-The one background is the worse at every corner. On a zero background the periphery is 8.1 % at ff, 1.32 V, 125 C and 10.2 % at ss, 1.08 V, 125 C. Cold, the currents are picoamperes and the rail has not fallen within the run; there the periphery draws more than the array, whose cells leak almost nothing.
+The one background is the worse at every corner. On a zero background the periphery is 8.1 % at ff, 1.32 V, 125 C and 10.2 % at ss, 1.08 V, 125 C. Cold, neither the rail nor the ones settle within the run, so the cold figures and shares hold only for its first 400 us.
 
 The shares against the plan's allocation, as a percentage of the array on a one background (CI run M):
 

@@ -228,3 +228,8 @@ The landed sleep mode was read with its netlists, benches and notes, its sleep, 
      - At ss the one's bit-line falls 53 mV from the word-line's edge to SAE, while REF moves 2 mV, and no bench prints it. REF then sits about 16 mV above the midpoint of the two levels at ss.
      - ``read`` prints the one's fall and REF's distance from the midpoint of the lowest one and the highest zero at every corner. VREF's law moved to VDD - 0.11 V from them and from the margins at both ends of its window (design notes, section Reference path).
      - Figures one_fall_mv and ref_distance_mv of ``read`` at every corner; the margins of W2.
+   * - D1
+     - low
+     - Four statements went beyond the runs: cold standby on a one background, leakage against the 6T cell off ff, the disturb rows' bit-line, the hold row's corner.
+     - Each restated as it holds.
+     - None, documents only.

@@ -1,6 +1,6 @@
 # nelta-cache
 
-nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the L1 data cache of a small embedded processor. It is built around a loadless four-transistor cell that keeps its data by leakage, so its standby current stays below that of a 6T array when hot. The analog macro is hand-written SPICE on the kit's devices, and a SystemVerilog sequencer runs each access in eight cycles of a 500 MHz clock. In retention sleep the cells stay on VDD and the rest of the periphery is switched off by a thick-oxide header.
+nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the L1 data cache of a small embedded processor. It is built around a loadless four-transistor cell that keeps its data by leakage. At ff, 1.32 V, 125 C, where the specification sets the comparison, the cell leaks 56.6 % of a 6T cell of the same lv devices (schematic, CI run M). On typical and slow NMOS when hot, it leaks more than that 6T cell. The analog macro is hand-written SPICE on the kit's devices, and a SystemVerilog sequencer runs each access in eight cycles of a 500 MHz clock. In retention sleep the cells stay on VDD and the rest of the periphery is switched off by a thick-oxide header.
 
 ```
  CLK REQ WE ADDR[3:0] WDATA[15:0] SLEEP
@@ -24,16 +24,16 @@ nelta-cache is a 256-bit SRAM macro (16 words of 16 bits) on IHP SG13G2 for the 
 
 ## Results
 
-Every figure below comes from CI run M: `.ci/run` on a fresh clone of commit 2a1ec95 with an empty HOME, beside the working tree, 2026-12-26, in which both configurations ended SIGNOFF PASS (the Run column names it; the datasheet lists every run). The sense offset at ss, ff, fs and sf comes from `signoff sim signoff/sram.toml sa_offset --corner C` on the tree of the same commit (run S), since CI run M took that row at tt alone. The worst corner of each row is given. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers, sleep block) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
+Every figure below comes from CI run M: `.ci/run` on a fresh clone of commit 2a1ec95 with an empty HOME, beside the working tree, 2026-12-26, in which both configurations ended SIGNOFF PASS (the Run column names it; the datasheet lists every run). The sense offset at ss, ff, fs and sf comes from `signoff sim signoff/sram.toml sa_offset --corner C` on the tree of the same commit (run S), since CI run M took that row at tt alone. Each row's figure is the worst over the corners that the row runs at, and the At column names where it falls. "Extracted" means the drawn core from its extraction, with the periphery (decoder, word-line drivers, write drivers, sense amplifiers, buffers, sleep block) from its schematics, which signoff reports as "on the schematic" because those cells have no layout. The datasheet (`doc/datasheet.rst`) gives every corner.
 
-| Row of the specification | Limit | Figure | Worst at | Netlist | Status | Run |
+| Row of the specification | Limit | Figure | At | Netlist | Status | Run |
 |---|---|---|---|---|---|---|
 | Checkerboard and inverse, nearest and farthest words, typical | 0 bits | 0 bits | tt | extracted | met | M |
 | The same at every corner | 0 bits | 0 bits | all five corners | extracted | met | M |
 | Read access, word-line edge to valid data | at most 6 ns | 4.51 ns | ss | extracted | met | M |
 | Bit-line signal at sense enable | at least 100 mV | 135.2 mV | ss | extracted | met | M |
 | Hold margin in standby | at least 120 mV | 154.5 mV | ss, -40 C, 1.08 V | schematic | met | M |
-| Hold margin, mean minus three sigma, 50 samples | at least 60 mV | 133.6 mV | fs, -40 C | schematic | met | M |
+| Hold margin, mean minus three sigma, 50 samples | at least 60 mV | 133.6 mV | fs, -40 C (the row's only corner) | schematic | met | M |
 | Standby leakage against the 6T cell | at most 75 % | 56.6 % | ff, 1.32 V, 125 C | schematic | met | M |
 | Standby leakage, stretch | at most 55 % | 56.6 % | ff, 1.32 V, 125 C | schematic | missed (stretch, gates nothing) | M |
 | Read energy per 16-bit access, supply switch included | at most 5 pJ | 3.17 pJ | tt | extracted | met | M |
@@ -44,9 +44,11 @@ Every figure below comes from CI run M: `.ci/run` on a fresh clone of commit 2a1
 | Hold slack of the routed sequencer, 5 % derate | at least 0 ns | 0.165 ns | fast corner | routed | met | M |
 | Routing and rule violations of the routed sequencer | 0 | 0 | | routed | met | M |
 
+The row of the hold margin's mean less three sigma runs at fs alone, as the specification sets it. At ss, 1.08 V, -40 C the model gives 116 mV (a mean of 154.7 mV less three sigmas of 12.9 mV, `model`, CI run M), lower than the row's figure and still well above its 60 mV.
+
 Rows of the project's own, from the same run. VRD's law is VDD - 0.70 V with a window of 30 mV, and VREF's law VDD - 0.11 V with a window of 20 mV. "Low edge" and "high edge" are VRD 30 mV under and over its law. The zero's edge is VRD's high edge with VREF's low edge at ss, and the one's edge VREF's high edge with VRD's low edge at ff.
 
-| Row | Limit | Figure | Worst at | Netlist | Run |
+| Row | Limit | Figure | At | Netlist | Run |
 |---|---|---|---|---|---|
 | Bit-line signal at sense enable, the read margin's target | at least 130 mV | 135.2 mV | ss | extracted | M |
 | Sense margin of a one at the latch decision | at least 36 mV | 53.9 mV | tt | extracted | M |
