@@ -237,7 +237,7 @@ fs       0       448.5 (sim.)    23.5             below 1e-80           1
 fs       125     554.9 (sim.)    15.0             below 1e-100          1
 =======  ======  ==============  ===============  ====================  ===========================
 
-No bit is expected to lose its data at any corner or temperature. At ss, 1.08 V, -40 C about three macros in five have a bit whose margin falls below 120 mV under mismatch, while the specification's 120 mV limit applies to the nominal cell (154.5 mV there) and its 60 mV limit to the mean less three sigma. That row runs at fs alone and gives 133.6 mV there, while the model puts the mean less three sigma at 116 mV at ss, 1.08 V, -40 C, the lowest of the table. The model's hold sigma now takes the kit's width, length and mobility mismatch as well as the threshold. It is within 4 % of 500-sample runs and 17 to 18 % below the 50-sample rows when cold, whose 50 draws happen to spread wider (design notes, section Model of the read and retention).
+No bit is expected to lose its data at any corner or temperature. At ss, 1.08 V, -40 C about three macros in five have a bit whose margin falls below 120 mV under mismatch, while the specification's 120 mV limit applies to the nominal cell (154.5 mV there) and its 60 mV limit to the mean less three sigma. The model puts that at 116 mV at ss, 1.08 V, -40 C, the lowest of the table and below the row's figure at fs. The model's hold sigma now takes the kit's width, length and mobility mismatch as well as the threshold. It is within 4 % of 500-sample runs and 17 to 18 % below the 50-sample rows when cold, whose 50 draws happen to spread wider (design notes, section Model of the read and retention).
 
 .. image:: plots/hold_margin.png
 
@@ -358,6 +358,9 @@ CI run H      ``.ci/run`` on a fresh clone of commit 65eb752 with an empty HOME,
 CI run J      ``.ci/run`` on a fresh clone of commit c43ed0b with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2142 s of wall time with no other work on the machine; the cell, write driver and read level of the read-level window
 CI run M      ``.ci/run`` on a fresh clone of commit 2a1ec95 with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2673 s of wall time with no other work on the machine; the reference path cut in sleep, VREF's window, and the supply switch of one section
 CI run N      ``.ci/run`` on a fresh clone of commit c31b3be with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2554 s of wall time with no other work on the machine; the offset row at all five corners
+CI run O      ``.ci/run`` on a fresh clone of commit b536ff9 with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, the same figure in every row as CI run N, 2549 s of wall time
+CI run P      ``.ci/run`` on a fresh clone of commit ccafe7a with an empty HOME, beside the working tree, 2026-12-26: both configurations SIGNOFF PASS, every planted fault caught, 2662 s of wall time
+CI run Q      ``.ci/run`` on a fresh clone of commit 741adcb with an empty HOME, beside the working tree, 2026-12-27: both configurations SIGNOFF PASS, every planted fault caught, the same figure in every row as CI run M, 4220 s of wall time and 28996 s of CPU (17448 s in CI run N) for the same runs
 run S         ``signoff sim signoff/sram.toml sa_offset --corner C --samples 50`` at ss, ff, fs and sf, 2026-12-26, on a working tree whose sense amplifier, offset bench and levels are those of commit 2a1ec95
 make plots    ``make plots`` on the tree of commit 2a1ec95, 2026-12-26: the circuits, benches and model of CI run M
 ============  ===================================================================================

@@ -290,7 +290,7 @@ sf, 125 C       2235        477          442          372         337         34
 ss, 125 C       276         102.0        92.6         72.2        62.7        9.45        15.1        9.1
 ==============  ==========  ===========  ===========  ==========  ==========  ==========  ==========  ===========
 
-The one background is the worse at every corner. On a zero background the periphery is 8.1 % at ff, 1.32 V, 125 C and 10.2 % at ss, 1.08 V, 125 C. Cold, neither the rail nor the ones settle within the run, so the cold figures and shares hold only for its first 400 us.
+The one background is the worse at every corner. On a zero background the periphery is 8.1 % at ff, 1.32 V, 125 C and 10.2 % at ss, 1.08 V, 125 C.
 
 The shares against the plan's allocation, as a percentage of the array on a one background (CI run M):
 
@@ -596,3 +596,15 @@ Sleep bench read the first access's drop as a rail still waking
 
 Offset row ran at the typical corner alone
     Cause: when the offset row was widened to all five corners, its list of corners was deleted, and a row with samples and no list runs at the typical corner only, so CI run M took the offset at tt alone. Fix: the row lists all five corners, and CI run N took 50 samples at each (4.79 to 5.69 mV).
+
+Cold standby figures read as settled
+    Cause: ``standby`` runs 400 us from cells at their rails, and a one held cold takes about 10 ms to settle to its hold point, where both devices of its cell's inverter conduct. The cold figures on a one background were given as the macro's standing current. Fix: the datasheet and section Sleep current give them as those of the first 400 us after a write.
+
+Leakage claim wider than its row
+    Cause: the leakage row holds at ff, 1.32 V, 125 C, and the opening paragraphs claimed less current than a 6T array whenever hot. On typical and slow NMOS when hot the cell leaks more than sram_cell6t. Fix: both paragraphs give the row's corner and say the rest in words.
+
+Disturb rows described with a held bit-line
+    Cause: the cell bench's comment said the bit-line was held at VDD while the bench feeds it through 2 kOhm, and the row texts and datasheet repeated it. With a held bit-line, zeros under mismatch are lost at VRD's low edge at sf, 1.08 V, 125 C. Fix: the comment, the rows and the datasheet name the feed and the failing held case.
+
+Hold row's only corner given as its worst
+    Cause: the README's results promised each row's worst corner, while the mismatch hold row runs at fs alone and the model puts ss, 1.08 V, -40 C lower. Fix: the tables say where each figure falls, and the model's 116 mV at ss is given beside the row.

@@ -44,7 +44,7 @@ Every figure below comes from CI run M: `.ci/run` on a fresh clone of commit 2a1
 | Hold slack of the routed sequencer, 5 % derate | at least 0 ns | 0.165 ns | fast corner | routed | met | M |
 | Routing and rule violations of the routed sequencer | 0 | 0 | | routed | met | M |
 
-The row of the hold margin's mean less three sigma runs at fs alone, as the specification sets it. At ss, 1.08 V, -40 C the model gives 116 mV (a mean of 154.7 mV less three sigmas of 12.9 mV, `model`, CI run M), lower than the row's figure and still well above its 60 mV.
+At ss, 1.08 V, -40 C, where the hold margin's row of mean less three sigma does not run, the model gives 116 mV (a mean of 154.7 mV less three sigmas of 12.9 mV, `model`, CI run M), lower than the row's figure and still well above its 60 mV.
 
 Rows of the project's own, from the same run. VRD's law is VDD - 0.70 V with a window of 30 mV, and VREF's law VDD - 0.11 V with a window of 20 mV. "Low edge" and "high edge" are VRD 30 mV under and over its law. The zero's edge is VRD's high edge with VREF's low edge at ss, and the one's edge VREF's high edge with VRD's low edge at ff.
 
@@ -112,7 +112,7 @@ The read bench also prints REF's and BL's steps at the precharge release, the on
 
 The model's hold-margin sigma, with every mismatch term of the kit, is 17 to 18 % below the 50-sample rows when cold and within 4 % of 500-sample runs; `signoff/pending` lists it against the 10 % we aimed at (design notes, section Model of the read and retention).
 
-The whole of `.ci/run` in run M took 2673 s of wall time on 8 cores and 18666 s of CPU (309 min 24 s user and 102 s system, summed over every process that it waited for), with no other work on the machine. That is over the 40 minutes we aim at. The edges of VREF's window added a `func` and a `read` run at ff, each about 500 s of one run's time. CI run N, on commit c31b3be with the duplicate runs removed and the offset at all five corners, took 2554 s and 17448 s of CPU, still over, so `signoff/pending` lists it (`ci-time`). Run N gave the same figure in every row as run M, and the offset sigmas of run S. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable, a sleep entered while an access is under way, and a missing substrate tie) were each caught in that run.
+The whole of `.ci/run` in run M took 2673 s of wall time on 8 cores and 18666 s of CPU (309 min 24 s user and 102 s system, summed over every process that it waited for), with no other work on the machine. That is over the 40 minutes we aim at. The edges of VREF's window added a `func` and a `read` run at ff, each about 500 s of one run's time. CI run N, on commit c31b3be with the duplicate runs removed and the offset at all five corners, took 2554 s and 17448 s of CPU, still over, so `signoff/pending` lists it (`ci-time`). Run N gave the same figure in every row as run M, and the offset sigmas of run S. CI run Q, on commit 741adcb, where only documents had changed, gave the same figures again but took 4220 s and 28996 s of CPU, 66 % more CPU than run N for the same runs. The planted faults (a thin-oxide cell driver, a narrow word-line gate, an early sense enable, a sleep entered while an access is under way, and a missing substrate tie) were each caught in that run.
 
 `signoff run --release` last ran on commit 0e9497d, before the sleep mode, and has not been run since.
 
